@@ -1,0 +1,54 @@
+# neeradix build and run targets
+
+CONFIG := signoff/neeradix.toml
+SIGNOFF_CORES ?= 8
+RTL := $(sort $(wildcard rtl/*.sv))
+LOGIC := build/logic/neeradix_cosim.vvp
+PATTERN := build/logic/settling_pattern.vvp
+
+.PHONY: all logic typ corners mc test synth signoff clean
+
+all: logic
+
+# Compile logic for co-simulation
+logic: $(LOGIC) $(PATTERN)
+
+$(LOGIC): $(RTL) bench/cosim/neeradix_cosim.sv
+	mkdir -p build/logic
+	iverilog -g2012 -s $(basename $(notdir $@)) -o $@ $^
+
+$(PATTERN): bench/patterns/settling_pattern.sv
+	mkdir -p build/logic
+	iverilog -g2012 -s $(basename $(notdir $@)) -o $@ $^
+
+# Converter at the typical corner
+typ: logic
+	signoff sim $(CONFIG) converter --corner tt
+
+# Converter and comparator at every corner
+corners: logic
+	signoff sim $(CONFIG) converter --corner tt,slow,fast
+	signoff sim $(CONFIG) comparator --corner tt,slow,fast --samples 0
+
+# Mismatch samples
+mc: logic
+	signoff sim $(CONFIG) converter --corner tt --samples 3
+	signoff sim $(CONFIG) comparator --corner tt --samples 30
+
+# Tests of the project's own code
+test: logic synth
+	python3 -m unittest discover -s tests -p 'test_*.py' -v
+	bash tests/logic/run.sh
+
+# Synthesis check of the logic
+synth:
+	mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p "read_slang $(RTL) --top neeradix_logic; synth -top neeradix_logic; check -assert; select -assert-none t:\$$*latch* t:\$$_DLATCH*; tee -o build/synth/stat.txt stat"
+	@grep -i "cells" build/synth/stat.txt | head -1
+
+# Whole sign-off
+signoff: logic
+	signoff run $(CONFIG) -j $(SIGNOFF_CORES)
+
+clean:
+	rm -rf build

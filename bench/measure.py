@@ -1,0 +1,227 @@
+"""Waveform measurements"""
+
+import math
+
+LSB = 1.2 / 1024
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file into a list of rows of `columns` floats.
+
+    wrdata writes a time column before every vector, so a file of n vectors
+    has 2n columns; pass the total count.
+    """
+    rows = []
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    with handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != columns:
+                raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {columns}")
+            try:
+                row = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+            if not all(math.isfinite(value) for value in row):
+                raise MeasureError(f"{path}:{number}: value not finite")
+            rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    for before, after in zip(rows, rows[1:]):
+        if after[0] < before[0]:
+            raise MeasureError(f"{path}: time runs backwards at {after[0]}")
+    return rows
+
+
+def interpolate(times, values, at):
+    """Value of a piecewise-linear waveform at time `at`."""
+    if at < times[0] or at > times[-1]:
+        raise MeasureError(f"time {at} outside the waveform {times[0]}..{times[-1]}")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    if times[high] == times[low]:
+        return values[high]
+    share = (at - times[low]) / (times[high] - times[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def crossings(times, values, level, rising=True):
+    """Times at which the waveform crosses `level` upwards (or downwards)."""
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if rising and before < level <= after or not rising and before > level >= after:
+            share = (level - before) / (after - before)
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
+def strobed_codes(times, valid, code, level=0.5):
+    """Codes read at the middle of every valid pulse, as (rising edge time, code).
+
+    `code` is the weighted sum of the code bits in volts (bit k contributes
+    2^k V); a value that is not within 0.1 of an integer is a garbled read.
+    """
+    rises = crossings(times, valid, level, rising=True)
+    falls = crossings(times, valid, level, rising=False)
+    result = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        if not later:
+            raise MeasureError(f"valid pulse at {rise:.4g} s never ends")
+        value = interpolate(times, code, 0.5 * (rise + later[0]))
+        nearest = round(value)
+        if abs(value - nearest) > 0.1 or not 0 <= nearest <= 1023:
+            raise MeasureError(f"code {value:.3f} at {rise:.4g} s is not a 10-bit integer")
+        result.append((rise, nearest))
+    return result
+
+
+def ideal_code(vin):
+    """Ideal code of a differential input, with no gain or offset removed."""
+    return 512 + vin / LSB
+
+
+def input_at(schedule, at):
+    """Input applied at time `at` by a staircase of (start time, volts) steps."""
+    value = None
+    for start, volts in schedule:
+        if start <= at:
+            value = volts
+    if value is None:
+        raise MeasureError(f"no input applied at {at:.4g} s")
+    return value
+
+
+def conversion_errors(codes, schedule, latency, settle):
+    """Error of each conversion, in LSB, as (input volts, code, error).
+
+    A conversion samples at its valid edge less `latency`; its input is the
+    step applied then, which must have been steady for `settle` seconds.
+    Every step of the schedule must be converted at least once.
+    """
+    result = []
+    converted = set()
+    for edge, value in codes:
+        sampled = edge - latency
+        applied = input_at(schedule, sampled)
+        if input_at(schedule, sampled - settle) != applied:
+            raise MeasureError(f"input changed within {settle:.3g} s of the sample at {sampled:.4g} s")
+        converted.add(applied)
+        result.append((applied, value, value - ideal_code(applied)))
+    missing = [volts for _, volts in schedule if volts not in converted]
+    if missing:
+        raise MeasureError(f"inputs never converted: {missing}")
+    return result
+
+
+def worst_error(errors):
+    """Largest absolute error in LSB."""
+    if not errors:
+        raise MeasureError("no conversions")
+    return max(abs(error) for _, _, error in errors)
+
+
+def wake_time(codes, release, reference, tolerance=1.0):
+    """Time from `release` to the first valid whose code is within `tolerance`
+    LSB of `reference`. Returns (seconds, True), or, when no code after the
+    release comes that close, (last valid time less release, False), which is
+    only a lower bound."""
+    after = [(edge, value) for edge, value in codes if edge > release]
+    if not after:
+        raise MeasureError("no conversion after the release")
+    for edge, value in after:
+        if abs(value - reference) <= tolerance:
+            return edge - release, True
+    return after[-1][0] - release, False
+
+
+def settling_time(times, values, start, end, fraction):
+    """Time from `start` until the waveform stays within `fraction` of its
+    step around its value at `end`; the step runs from the value at `start`."""
+    if not start < end:
+        raise MeasureError("settling window is empty")
+    initial = interpolate(times, values, start)
+    final = interpolate(times, values, end)
+    step = abs(final - initial)
+    if step == 0:
+        raise MeasureError(f"no step at {start:.4g} s")
+    band = fraction * step
+    last_outside = start
+    for index in range(len(times)):
+        if start <= times[index] <= end and abs(values[index] - final) > band:
+            last_outside = times[index]
+    if last_outside == start:
+        return 0.0, step
+    following = next(index for index in range(len(times)) if times[index] > last_outside)
+    before, after = values[following - 1], values[following]
+    target = final + band if before > final else final - band
+    if after == before:
+        crossing = times[following]
+    else:
+        share = (target - before) / (after - before)
+        share = min(max(share, 0.0), 1.0)
+        crossing = times[following - 1] + share * (times[following] - times[following - 1])
+    return crossing - start, step
+
+
+def early_moves(edges, top_plate, lines, level, window):
+    """Count gate-line moves that come before the sampling top plate opens.
+
+    At each clk rising edge the top plate opens when the first of the
+    `top_plate` lines (time, volts waveforms) falls through `level`. Every
+    crossing of `level` by one of `lines` must lie within `window` seconds
+    after an edge and not before that edge's opening; a crossing anywhere
+    else counts too. Returns (count, smallest lead in seconds).
+    """
+    opened = {}
+    for edge in edges:
+        opens = [t for times, values in top_plate
+                 for t in crossings(times, values, level, rising=False) if edge <= t <= edge + window]
+        if not opens:
+            raise MeasureError(f"no top plate opens after the edge at {edge:.4g} s")
+        opened[edge] = min(opens)
+    count = 0
+    lead = math.inf
+    for times, values in lines:
+        for rising in (True, False):
+            for t in crossings(times, values, level, rising):
+                owner = [edge for edge in edges if edge <= t <= edge + window]
+                if not owner:
+                    count += 1
+                    continue
+                lead = min(lead, t - opened[owner[0]])
+                if t < opened[owner[0]]:
+                    count += 1
+    return count, lead
+
+
+def smallest_gap(edges, lines, level, window):
+    """Shortest time, over the clk edges, from the last gate line falling
+    through `level` to the first one rising, within `window` of each edge."""
+    gaps = []
+    for edge in edges:
+        opens = [t for times, values in lines
+                 for t in crossings(times, values, level, rising=False) if edge <= t <= edge + window]
+        closes = [t for times, values in lines
+                  for t in crossings(times, values, level, rising=True) if edge <= t <= edge + window]
+        if not opens or not closes:
+            raise MeasureError(f"no complete gap after the edge at {edge:.4g} s")
+        gaps.append(min(closes) - max(opens))
+    if not gaps:
+        raise MeasureError("no edges")
+    return min(gaps)

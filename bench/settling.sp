@@ -1,0 +1,31 @@
+neeradix residue settling
+* A fixed control pattern drives the macro through two conversions and the
+* output is written for bench/settling.py, which prints the settling time of
+* each measured cycle. The comparator and the sampling bank load the stage.
+
+.include ../circuits/residue_stage.sp
+.include ../circuits/adc_core.sp
+.include logic_interface.sp
+.model neeradix_logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/settling_pattern.vvp"]
+
+.include fixture.sp
+.param logic_delay=1p
+.param period={1/6e6}
+
+* Input steps from +0.01 V to 0.2988 V at the falling edge of pattern cycle 6
+vsrc_vinp vinp_source 0 pwl(0 0.905 {20n+8.5*period} 0.905 {20n+8.5*period+2n} 1.0494)
+vsrc_vinn vinn_source 0 pwl(0 0.895 {20n+8.5*period} 0.895 {20n+8.5*period+2n} 0.7506)
+
+* Clock, reset and power
+vsrc_clk clk_source 0 pulse(0 {vddd} 20n 1n 1n {period/2-1n} {period})
+vsrc_rst_n rst_n 0 pwl(0 0 {20n+1.5*period} 0 {20n+1.5*period+1n} {vddd})
+vsrc_pd pd 0 0
+
+.tran 0.2n 2.2u
+.control
+save v(xcore.outp) v(xcore.outn) v(clk)
+run
+let residue = v(xcore.outp) - v(xcore.outn)
+wrdata settling.txt residue v(clk)
+.endc
+.end

@@ -1,0 +1,242 @@
+* Clock generator
+.subckt clock_generator clk ctl_a_top_vcm ctl_a_top_sum ctl_a_input ctl_a_cs_out ctl_a_cf_out ctl_a_dac_pos ctl_a_dac_neg ctl_b_top_vcm ctl_b_top_sum ctl_b_input ctl_b_cs_out ctl_b_cf_out ctl_b_dac_pos ctl_b_dac_neg ctl_ota_reset ctl_select_vin ctl_select_vcm
++ pd_request cmfb_request
++ a_top_vcm a_top_vcm_b a_top_sum a_top_sum_b a_input a_input_b a_cs_out a_cs_out_b a_cf_out a_cf_out_b a_dac_pos a_dac_pos_b a_dac_neg a_dac_neg_b b_top_vcm b_top_vcm_b b_top_sum b_top_sum_b b_input b_input_b b_cs_out b_cs_out_b b_cf_out b_cf_out_b b_dac_pos b_dac_pos_b b_dac_neg b_dac_neg_b ota_reset ota_reset_b select_vin select_vin_b select_vcm select_vcm_b
++ strobe cm1 cm1_b cm2 cm2_b pd pd_b cmfb_reset cmfb_reset_b vdda vss
+
+* Every PMOS that can be off in power-down is hvt or at least 0.5 um long,
+* because pfet_01v8 at 0.15 um leaks about 40 nA per um at fast and 85 C.
+* Gates are near minimum size except where a size comment says otherwise.
+
+* Power-down and CMFB reset buffers
+* 1 um NMOS for the OTA and bias mirror inputs that these lines reach
+xpd_b_n pd_b pd_request vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpd_b_p pd_b pd_request vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpd_n pd pd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd_p pd pd_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmfb_reset_b_n cmfb_reset_b cmfb_request vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmfb_reset_b_p cmfb_reset_b cmfb_request vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmfb_reset_n cmfb_reset cmfb_reset_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmfb_reset_p cmfb_reset cmfb_reset_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Clock gate
+* pd stops the clock here, so that nothing behind this gate toggles in power-down
+xgate_n1 clock_b clk gate_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgate_n2 gate_mid pd_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgate_p1 clock_b clk vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgate_p2 clock_b pd_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclock_n clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclock_p clock clock_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* Delay line
+* Taps: delay4 opens the main phase, delay7 to delay10 is the latch window,
+* delay12 ends the gap.
+xdelay1 clock delay1 vdda vss clock_generator_delay
+xdelay2 delay1 delay2 vdda vss clock_generator_delay
+xdelay3 delay2 delay3 vdda vss clock_generator_delay
+xdelay4 delay3 delay4 vdda vss clock_generator_delay
+xdelay5 delay4 delay5 vdda vss clock_generator_delay
+xdelay6 delay5 delay6 vdda vss clock_generator_delay
+xdelay7 delay6 delay7 vdda vss clock_generator_delay
+xdelay8 delay7 delay8 vdda vss clock_generator_delay
+xdelay9 delay8 delay9 vdda vss clock_generator_delay
+xdelay10 delay9 delay10 vdda vss clock_generator_delay
+xdelay11 delay10 delay11 vdda vss clock_generator_delay
+xdelay12 delay11 delay12 vdda vss clock_generator_delay
+xclose_n close_b delay12 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclose_p close_b delay12 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* Sequence guard
+* running is cleared by pd and set at the end of the first gap after release,
+* so a release while clk is high cannot close stale latched controls.
+xarm_set_n1 arm_set_b clock arm_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xarm_set_n2 arm_mid delay12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xarm_set_p1 arm_set_b clock vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xarm_set_p2 arm_set_b delay12 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrunning_n1 running arm_set_b running_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrunning_n2 running_mid running_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrunning_p1 running arm_set_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrunning_p2 running running_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrunning_b_n1 running_b pd_b running_b_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrunning_b_n2 running_b_mid running vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrunning_b_p1 running_b pd_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrunning_b_p2 running_b running vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Early phase
+* early is low from the clock edge to the end of the gap, and while running is
+* low. Its 2 um driver carries the two top_vcm slices.
+xearly_raw_na early_raw clock early_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xearly_raw_nb early_mid close_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xearly_raw_nc early_raw running_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xearly_raw_pa early_top clock vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xearly_raw_pb early_top close_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xearly_raw_pc early_raw running_b early_top vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xearly_buffer_n early_buffer early_raw vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xearly_buffer_p early_buffer early_raw vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xearly_n early early_buffer vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xearly_p early early_buffer vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Middle phase
+* middle is low from delay2 to the end of the gap. The top_sum lines take it, so
+* the amplifying bank leaves the summing node after the sampling bank's top
+* plate has opened and before any bottom-plate switch moves: a bottom-plate
+* switch opening onto a connected summing node left up to 18 mV of charge on
+* the OTA input at fast.
+xmiddle_raw_na middle_raw delay2 middle_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmiddle_raw_nb middle_mid close_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmiddle_raw_nc middle_raw running_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmiddle_raw_pa middle_top delay2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmiddle_raw_pb middle_top close_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmiddle_raw_pc middle_raw running_b middle_top vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmiddle_buffer_n middle_buffer middle_raw vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmiddle_buffer_p middle_buffer middle_raw vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmiddle_n middle middle_buffer vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmiddle_p middle middle_buffer vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Main phase
+* main is low from delay4 to the end of the gap, and while running is low. Its
+* 5 um driver carries thirteen slices.
+xmain_raw_na main_raw delay4 main_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmain_raw_nb main_mid close_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmain_raw_nc main_raw running_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmain_raw_pa main_top delay4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmain_raw_pb main_top close_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmain_raw_pc main_raw running_b main_top vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmain_buffer_n main_buffer main_raw vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmain_buffer_p main_buffer main_raw vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmain_n main main_buffer vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmain_p main main_buffer vdda vdda sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Latch enable
+* latch is high from delay7 falling to delay10 falling, inside the gap. Both
+* lines get 2 um drivers, because a slow latch_b closed the loop while the
+* pass gate still drove the held node.
+xlatch_raw_n1 latch_raw delay7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlatch_raw_n2 latch_raw delay10 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlatch_raw_p1 latch_top delay7 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlatch_raw_p2 latch_raw delay10 latch_top vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlatch_b_n latch_b latch_raw vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlatch_b_p latch_b latch_raw vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlatch_n latch latch_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlatch_p latch latch_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Strobe
+* strobe rises after the falling edge of clk and falls with the main phase,
+* after the sampling bank has opened, so that the comparator's reset kick is
+* not sampled. The 1.5 um driver carries the comparator's tail and reset gates.
+xstrobe_raw_n1 strobe_raw delay4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstrobe_raw_n2 strobe_raw running_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstrobe_raw_p1 strobe_top delay4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xstrobe_raw_p2 strobe_raw running_b strobe_top vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xstrobe_buffer_n strobe_buffer strobe_raw vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstrobe_buffer_p strobe_buffer strobe_raw vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xstrobe_n strobe strobe_buffer vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xstrobe_p strobe strobe_buffer vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* CMFB phases
+* cm1 is high from delay8 rising to delay4 falling, cm2 from delay8 falling to
+* delay4 rising, so both change only after the sampling bank has opened. Both
+* wait for running, so power-down entry in the middle of a gap cuts no pulse.
+xcm1_b_n1 cm1_b delay4 cm1_mid1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xcm1_b_n2 cm1_mid1 delay8 cm1_mid2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xcm1_b_n3 cm1_mid2 running vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xcm1_b_p1 cm1_b delay4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcm1_b_p2 cm1_b delay8 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcm1_b_p3 cm1_b running vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcm1_n cm1 cm1_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcm1_p cm1 cm1_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcm2_b_n1 cm2_b cm2_raw vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcm2_b_p1 cm2_b cm2_raw vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcm2_n cm2 cm2_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcm2_p cm2 cm2_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcm2_raw_n1 cm2_raw delay4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcm2_raw_n2 cm2_raw delay8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcm2_raw_n3 cm2_raw running_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcm2_raw_p1 cm2_top1 delay4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcm2_raw_p2 cm2_top2 delay8 cm2_top1 vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcm2_raw_p3 cm2_raw running_b cm2_top2 vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* Control slices
+* Lines on 20 um switches, or on four 8 um ones, take the strong slice.
+xa_top_vcm ctl_a_top_vcm early latch latch_b a_top_vcm a_top_vcm_b vdda vss clock_generator_strong_slice
+xa_top_sum ctl_a_top_sum middle latch latch_b a_top_sum a_top_sum_b vdda vss clock_generator_strong_slice
+xa_input ctl_a_input main latch latch_b a_input a_input_b vdda vss clock_generator_strong_slice
+xa_cs_out ctl_a_cs_out main latch latch_b a_cs_out a_cs_out_b vdda vss clock_generator_slice
+xa_cf_out ctl_a_cf_out main latch latch_b a_cf_out a_cf_out_b vdda vss clock_generator_slice
+xa_dac_pos ctl_a_dac_pos main latch latch_b a_dac_pos a_dac_pos_b vdda vss clock_generator_slice
+xa_dac_neg ctl_a_dac_neg main latch latch_b a_dac_neg a_dac_neg_b vdda vss clock_generator_slice
+xb_top_vcm ctl_b_top_vcm early latch latch_b b_top_vcm b_top_vcm_b vdda vss clock_generator_strong_slice
+xb_top_sum ctl_b_top_sum middle latch latch_b b_top_sum b_top_sum_b vdda vss clock_generator_strong_slice
+xb_input ctl_b_input main latch latch_b b_input b_input_b vdda vss clock_generator_strong_slice
+xb_cs_out ctl_b_cs_out main latch latch_b b_cs_out b_cs_out_b vdda vss clock_generator_slice
+xb_cf_out ctl_b_cf_out main latch latch_b b_cf_out b_cf_out_b vdda vss clock_generator_slice
+xb_dac_pos ctl_b_dac_pos main latch latch_b b_dac_pos b_dac_pos_b vdda vss clock_generator_slice
+xb_dac_neg ctl_b_dac_neg main latch latch_b b_dac_neg b_dac_neg_b vdda vss clock_generator_slice
+xota_reset ctl_ota_reset main latch latch_b ota_reset ota_reset_b vdda vss clock_generator_slice
+xselect_vin ctl_select_vin main latch latch_b select_vin select_vin_b vdda vss clock_generator_strong_slice
+xselect_vcm ctl_select_vcm main latch latch_b select_vcm select_vcm_b vdda vss clock_generator_slice
+
+* Wire loads
+cw_clock clock vss 5f
+cw_early early vss 20f
+cw_main main vss 60f
+cw_middle middle vss 20f
+cw_latch latch vss 30f
+cw_latch_b latch_b vss 30f
+cw_strobe strobe vss 10f
+.ends clock_generator
+
+* Delay stage
+.subckt clock_generator_delay in out vdda vss
+* 0.8 um long for about 0.5 ns a stage at typical with slow edges, which
+* also keeps the delay within 20% over the corners
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp out in vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends clock_generator_delay
+
+* Control slice
+.subckt clock_generator_slice control phase latch latch_b line line_b vdda vss
+
+* Latch
+* A pass gate onto the NAND input, transparent while latch is high. The held
+* node keeps its charge for one cycle without a keeper, because the logic holds
+* the control at the held value from the latch window until the next clock
+* edge, so the pass gate's leakage pulls the node towards its own level.
+xpass_n held latch control vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpass_p held latch_b control vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Gate with the phase
+* Sized for about 60 fF of PMOS switch gates and wire on line_b. The phase
+* input sits next to the output, so the data input has already set the middle
+* node when the phase closes the switch.
+xnand_na line_b phase nand_mid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnand_nb nand_mid held vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnand_pa line_b phase vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnand_pb line_b held vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Driver
+* sized for about 60 fF of switch gates and wire on each line
+xdrive_n line line_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdrive_p line line_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends clock_generator_slice
+
+* Strong control slice
+.subckt clock_generator_strong_slice control phase latch latch_b line line_b vdda vss
+
+* Latch
+* as in the plain slice
+xpass_n held latch control vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpass_p held latch_b control vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Gate with the phase
+* sized for about 150 fF of PMOS switch gates on line_b
+xnand_na line_b phase nand_mid vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnand_nb nand_mid held vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnand_pa line_b phase vdda vdda sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnand_pb line_b held vdda vdda sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* Driver
+* sized for about 70 fF of NMOS switch gates on line
+xdrive_n line line_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdrive_p line line_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends clock_generator_strong_slice

@@ -1,0 +1,174 @@
+Blocks and their ports
+======================
+
+The analog macro is the subcircuit ``adc_core`` in ``circuits/adc_core.sp``. It
+holds one residue stage (``residue_stage``: the OTA and the capacitor array),
+the sampling switches, the comparator, the clock generator and the bias mirror.
+The logic (``neeradix_logic`` in ``rtl/``) sits on the always-on supply
+``vddd`` and drives the stage through the clock generator, which re-times every
+control inside the non-overlap gap.
+
+Every subcircuit lists its signal ports first and its supplies last, as
+``vdda vss``.
+
+Signal ranges
+-------------
+
+==================  ================================================
+Quantity            Value
+==================  ================================================
+Full scale          ±0.6 V differential, 1 LSB = 1.2 V / 1024 = 1.172 mV
+References          vrefp = 1.21 V, vrefn = 0.59 V, vcm = 0.9 V
+Vr                  vrefp − vrefn = 0.62 V
+Stage               flip-around, Cs:Cf = 13:14 units, G = 27/14 = 1.929
+Residue             r(k) = G·r(k−1) − (G−1)·Vr·D(k), D = ±1
+Output per side     0.9 ± 0.31 V
+==================  ================================================
+
+Vr is 20 mV wider than full scale, so an OTA offset of a few millivolts cannot
+push a full-scale input out of the stage's range. The logic normalises the
+weights to Vr/LSB = 529.07 LSB, which keeps the LSB at 1.172 mV.
+
+Polarity
+--------
+
+The OTA gives ``v(outp) − v(outn) = A·(v(inp) − v(inn))``. Side p of the
+capacitor array samples ``vinp`` or ``outp``, and its top plates go to the
+summing node ``sump``, which is the OTA's ``inn``. Side n mirrors it through
+``sumn`` and ``inp``. The comparator's ``q`` is high when ``outp`` is above
+``outn``, which is D = +1.
+
+Switch controls
+---------------
+
+The logic drives seventeen controls. Each is latched by the clock generator
+inside the gap, gated by a phase and driven onto the switches as a pair of gate
+lines, NAME and NAME_b. At each rising edge of clk the ``top_vcm`` lines open
+first (early phase), the ``top_sum`` lines 0.8 ns later (middle phase), and
+every other line 0.8 ns after that (main phase). The sampling bank's top plate
+therefore opens before anything else moves, and the amplifying bank leaves the
+summing node before its bottom plates are switched, so that no bottom-plate
+charge reaches the OTA input.
+
+=============  =====================================================
+Control        Switch, per side
+=============  =====================================================
+a_top_vcm      bank A top plates to vcm (early phase)
+a_top_sum      bank A top plates to the summing node
+a_input        bank A Cs and Cf bottom plates to the input bus
+a_cs_out       bank A Cs bottom plate to the OTA output
+a_cf_out       bank A Cf bottom plate to the OTA output
+a_dac_pos      bank A Cs bottom plate, side p to vrefp, side n to vrefn
+a_dac_neg      bank A Cs bottom plate, side p to vrefn, side n to vrefp
+b_*            the same seven for bank B
+ota_reset      summing nodes to vcm, and outp shorted to outn
+select_vin     input bus to vinp and vinn
+select_vcm     input bus to vcm
+=============  =====================================================
+
+Configurations
+--------------
+
+One configuration is held for a whole clock cycle. The rising edge of clk opens
+every switch (top plates first), the gap passes, and the next configuration
+closes. The sampling bank tracks for the whole cycle.
+
+=============  ====================================================
+Configuration  Controls that are on, for bank X
+=============  ====================================================
+sample input   X_top_vcm, X_input (and select_vin or select_vcm)
+sample output  X_top_vcm, X_cs_out, X_cf_out
+hold           X_top_sum, X_cs_out, X_cf_out
+amplify        X_top_sum, X_cf_out, X_dac_pos if D = +1 else X_dac_neg
+=============  ====================================================
+
+While the logic is idle (after reset, in power-down and in the wake-up cycles)
+it drives ota_reset with both banks in sample output. In power-down the clock
+generator holds every gate line off.
+
+A normal conversion takes cycles 0 to 11, with bank A first.
+
+=======  ====================  ====================  ==========  ===============
+Cycle    Bank A                Bank B                ota_reset   Decision taken
+=======  ====================  ====================  ==========  ===============
+0        sample input          sample output         on          none
+1        hold                  sample output         off         D(1)
+2        amplify with D(1)     sample output         off         D(2)
+3        sample output         amplify with D(2)     off         D(3)
+even k   amplify with D(k−1)   sample output         off         D(k)
+odd k    sample output         amplify with D(k−1)   off         D(k)
+11       sample output         amplify with D(10)    off         D(11)
+=======  ====================  ====================  ==========  ===============
+
+In cycle 0 bank B tracks the shorted OTA outputs, which clears it. The
+comparator is strobed at the falling edge of clk, and the logic captures D(k)
+at the next rising edge.
+
+A calibration conversion of weight W(k) starts on the bank that applies D(k)
+in a normal conversion (A for odd k, B for even k). That bank samples vcm
+through the input bus in cycle 0 while the other bank clears, holds in cycle 1,
+where the comparator is ignored, amplifies with the forced decision in cycle 2
+and then alternates banks, taking D(k+1) to D(14) in cycles 2 to 15 − k. The offset conversion is a normal conversion of vcm
+with fourteen decisions (cycles 0 to 14).
+
+Subcircuits
+-----------
+
+==================  ========================================================
+Subcircuit          Ports
+==================  ========================================================
+capacitor_array     top_a_p top_a_n top_b_p top_b_n cs_a_p cs_a_n cf_a_p
+                    cf_a_n cs_b_p cs_b_n cf_b_p cf_b_n vss
+sampling_switches   vinp vinn vcm vrefp vrefn sump sumn outp outn, the
+                    twelve capacitor_array nodes in the same order, the 34
+                    gate lines (each control, then its _b, in the order of
+                    the control table), vdda vss
+ota                 inp inn outp outn vcm vbn vbnc vbp vbpc cm1 cm1_b cm2
+                    cm2_b cmfb_reset cmfb_reset_b pd pd_b vdda vss
+bias_mirror         ibias pd pd_b vbn vbnc vbp vbpc vdda vss
+comparator          inp inn strobe q q_b vdda vss
+clock_generator     clk, the 17 controls (ctl_NAME), pd_request
+                    cmfb_request, the 34 gate lines, strobe cm1 cm1_b cm2
+                    cm2_b pd pd_b cmfb_reset cmfb_reset_b vdda vss
+residue_stage       sump sumn outp outn, the twelve capacitor_array nodes,
+                    vcm vbn vbnc vbp vbpc cm1 cm1_b cm2 cm2_b cmfb_reset
+                    cmfb_reset_b pd pd_b vdda vss
+adc_core            vinp vinn vrefp vrefn vcm ibias clk, the 17 controls
+                    (ctl_NAME), pd_request cmfb_request decision decision_b
+                    vdda vss
+==================  ========================================================
+
+The bias mirror's lines go to the OTA: vbn (tail, current sinks and CMFB
+reference), vbnc (NMOS cascodes), vbp (PMOS sources) and vbpc (PMOS
+cascodes). In power-down vbn and vbnc sit at vss, vbp and vbpc at vdda.
+
+Logic
+-----
+
+``neeradix_logic`` in ``rtl/`` runs on the always-on supply vddd. Its
+``control[i]`` drives ``ctl_NAME`` of the control table, in order, and its
+``pd_analog`` and ``cmfb_reset`` drive ``pd_request`` and ``cmfb_request``.
+
+=============  =====  ======================================================
+Port           Dir    Meaning
+=============  =====  ======================================================
+clk            in     6 MHz
+rst_n          in     asynchronous, low resets and loads the nominal weights
+pd             in     power-down, high active, asynchronous to clk
+cal_avg[1:0]   in     calibration average count 4^cal_avg
+decision       in     comparator q, captured at each rising edge of clk
+control[16:0]  out    switch controls, bit 0 = a_top_vcm to 16 = select_vcm
+pd_analog      out    pd or its two-flop synchronised copy
+cmfb_reset     out    pd_analog and the two cycles after release
+code[9:0]      out    offset binary, 512 at zero input
+valid          out    high for one cycle when code is new
+calibrated     out    high once the weights are calibrated
+=============  =====  ======================================================
+
+In transistor runs the logic runs in Icarus through ngspice's d_cosim, behind
+the wrapper ``bench/cosim/neeradix_cosim.sv``. The first node of each
+bracketed node list is the most significant bit of the wrapper's vector:
+``[clk rst_n pd cal_avg1 cal_avg0 decision]`` in, and
+``[a_top_vcm … select_vcm pd_analog cmfb_reset code9 … code0 valid calibrated]``
+out. ``bench/logic_interface.sp`` holds that instance with its input cells and
+output drive.

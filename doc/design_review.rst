@@ -1,0 +1,180 @@
+Design review
+=============
+
+The plan of neeradix was reviewed before any circuit was designed, by
+readers who had only the specification and the plan and who worked concrete
+cases through it. Every finding below comes with the case that fails, and the
+fix is in the design. A second reading of the plan added the cases N1 to N5.
+The last column names the test or run that covers the finding, or says that
+it is still open, and why. Open items also stand in ``signoff/pending``.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - With pd high the bias mirror's diode still sinks the bench's 10 µA, five
+       times the 2 µA power-down limit at fast and 85 °C.
+     - A series switch opens the ibias path in power-down, and every bias line
+       goes to its rail. The bench feeds ibias from a PMOS mirror with real
+       compliance, and the figure sums vdda, vrefp, vrefn, vcm and ibias.
+     - Bench powerdown (``ipd_ua`` and each pin's current). The planted fault
+       ``bias_switch_removed`` removes the switch and must fail the row.
+   * - R2
+     - The CMFB capacitors lose their charge during a long power-down, and
+       charge-sharing refresh leaves 66 mV of error at the first amplify, so
+       the first conversion after wake-up misses 1 LSB.
+     - The CMFB capacitors are held across vcm and the CMFB bias in power-down
+       and for two cycles after release.
+     - Bench converter (``wake_us``). The wake-up with the CMFB capacitors
+       started at 0 V and at each rail, at slow and fast, has not been run
+       yet.
+   * - R3
+     - At ss, −40 °C and 1.71 V a standard nfet passing 0.9 V is almost off,
+       so the mid-rail switches and the input pair lose their headroom.
+     - nfet_01v8_lvt and pfet_01v8_lvt in every gate that passes 0.6 to
+       1.2 V, and an lvt input pair.
+     - A DC sweep of a 4/4 µm lvt gate from 0.5 to 1.3 V at slow, tt and fast
+       set the switch sizes (2.9 kΩ at 0.9 V at slow). The on-resistance
+       sweep is not a committed bench yet; the settling bench runs at slow.
+   * - R4
+     - With no rst_n at the chip instantiation the logic stayed unknown, and
+       with pd low from time zero calibration never started. Unnormalised
+       reset weights turned 0.07 V into a clipped code.
+     - Calibration starts whenever pd is low and the weights are not
+       calibrated, and the reset weights are stored normalised. The model's
+       own power-on reset comes with the model.
+     - The logic test in ``tests/logic`` (pd low from time zero, a reset
+       pulse, no unknown output). The model and its logic bench are not built
+       yet.
+   * - R5
+     - Zero-delay logic changes the decision line while bank B's Cs switch is
+       still closed, a kick of up to 0.56 V that depends on two decisions.
+     - The clock generator latches every control inside the non-overlap gap,
+       and each bank has its own decision latch.
+     - Bench timing at tt (``early_moves``), with logic delays of zero and of
+       half the gap. The slow and fast corners with the routed logic's delay
+       wait for the flow.
+   * - R6
+     - In the hold cycle the feedback factor is 0.87 against 0.45 in amplify,
+       and with bank B cleared the load falls, so an amplify loop with 60° has
+       about 24° in hold.
+     - Bank B samples the output during the hold, and the loop rows take both
+       configurations.
+     - Bench loop (``phase_margin_deg``, ``cm_phase_margin_deg``), hold and
+       amplify, at every corner.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - R7
+     - The OTA's offset shifts the decision threshold about 2.3 times, so 5 mV
+       of comparator offset and 2 mV of OTA offset leave 3.15σ of the
+       ±21.6 mV redundancy.
+     - Comparator offset σ target 3 mV, OTA offset σ 1.5 mV.
+     - Bench comparator (30 samples). The stage mismatch bench, which prints
+       the threshold shift, is not built yet.
+   * - R8
+     - Quantisation after 11 decisions reaches 0.87 LSB, not 0.5 LSB.
+     - Budgets restated: calibrated error about 2 LSB.
+     - Analysis only.
+   * - R9
+     - Finite OTA gain enters twice (hold and normalisation), 0.83 LSB at
+       66 dB.
+     - OTA gain at least 66 dB at every corner, 60 dB floor.
+     - Bench loop prints ``dc_gain_db`` in both configurations.
+   * - R10
+     - At fast with cap low the noise reaches 222 to 253 µV against a 200 µV
+       budget.
+     - Cu about 21 fF (3.1 × 3.1 µm), noise budget 250 µV.
+     - The ``.noise`` estimate is not run yet.
+   * - R11
+     - A weight measured on the wrong bank, or from a stale sample, leaves the
+       range and misses the bank mismatch.
+     - Each weight is measured from a fresh vcm sample on the bank that applies
+       that decision in a normal conversion.
+     - The logic test calibrates a stage with unequal banks.
+   * - R12
+     - The analog blocks stopped two cycles before the logic knew of pd.
+     - The analog blocks follow the logic's pd output (see N4).
+     - Bench powerdown; the logic test.
+   * - R13
+     - An interrupted calibration restarted from the top.
+     - Calibration resumes where it stopped (see N3).
+     - The logic test.
+   * - R14
+     - The converter run was about 20 minutes, and CI about 50 minutes.
+     - Weights 9 to 14 stay nominal, 2 µs of power-down, no fault on the
+       converter.
+     - The CPU time of the converter run at slow is given in the datasheet.
+   * - R15
+     - Settling left 6 ns of margin at τ = 8 ns.
+     - Loop τ at most 7 ns.
+     - Bench settling.
+   * - R16
+     - Wake-up has one cycle of margin at the worst release phase.
+     - The converter bench releases pd just after a rising edge of clk.
+     - Bench converter (``wake_us``).
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - With Vr equal to full scale, a 3σ OTA offset of 4.5 mV shifts the
+       convertible range by about 10 mV, so inputs near +0.6 V stop rising and
+       a full-scale sine clips.
+     - References of 1.21 and 0.59 V give Vr = 0.62 V, and the weights are
+       normalised to 529.07 LSB, which keeps the LSB.
+     - The logic test converts ±0.595 V with a 4.5 mV OTA offset. The model,
+       with its OTA offset and the 1.2 Vpp spectrum, is not built yet.
+   * - N2
+     - Routed logic whose controls arrive after the gap latch closes makes
+       every conversion wrong while the flow's slack against the 167 ns period
+       stays large.
+     - The latch closes late in the gap, and the logic's controls must arrive
+       before it at each corner.
+     - Bench timing at tt with half a gap of delay. The flow, with the
+       constraint on each control output and the routed delay in the
+       co-simulation, is not built yet.
+   * - N3
+     - With cal_avg = 3 and 250 µs packets, a weight measurement that restarts
+       in every packet never finishes.
+     - The accumulators, repetition count and forced sign survive power-down,
+       and only the interrupted conversion repeats.
+     - The logic test interrupts a calibration with windows shorter than one
+       weight's measurement.
+   * - N4
+     - A receiver that raises pd and stops clk in the same cycle leaves the
+       synchronised pd low, so the bias and OTA keep drawing current.
+     - The analog power-down is pd or its synchronised copy, so assertion
+       needs no clock and release stays synchronised.
+     - Bench powerdown, second run with clk stopped; the logic test.
+   * - N5
+     - The first amplify cycle has an easier load than cycle 3, where the load
+       bank's Cs still holds D(1)·Vr and needs 52% more charge.
+     - The settling bench runs into cycle 3 with r(1) near zero and
+       D(2) = D(1), and reports every measured cycle.
+     - Bench settling.

@@ -1,0 +1,140 @@
+Design failures
+===============
+
+Each failure met while the first circuits were designed, with its cause and
+its fix. Where a failure was found in a simulation of a single block, the block
+is named.
+
+OTA and bias mirror
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The common-mode loop, broken at the outputs, showed −36 dB and no
+       crossing.
+     - The CMFB sense capacitors sit inside the OTA, so a break at the outputs
+       leaves the loop closed.
+     - The loop bench drives the CMFB node and combines the two driving-point
+       currents by Blackman's formula.
+   * - The loop bench's operating point latched.
+     - The DC servo had the wrong sign.
+     - Sign corrected.
+   * - A false operating point at slow, with vbn at −0.97 V.
+     - The servo drove the CMFB node negative, which turned on the reset
+       switch.
+     - The servo is clamped to 0.4 to 1.1 V.
+   * - The differential loop looked overdamped.
+     - The 1 F test capacitor AC-grounded the CMFB node in the differential
+       runs too.
+     - It is switched in only for the common-mode runs.
+   * - Hold and amplify gave identical loop figures.
+     - ``alterparam`` sets only the first parameter on a line.
+     - One parameter per line.
+   * - The CMFB reset held the outputs 36 mV below vcm.
+     - The 2 µm reset gates could not carry the OTA's common-mode error
+       current.
+     - Reset gates widened to 20 µm.
+   * - The output common mode jumped 50 mV at reset release.
+     - L = 2 µm current sinks loaded the CMFB node with 0.9 pF.
+     - L = 1 µm sinks and a 3% trim of the source width.
+   * - The bias took about 250 ns to settle after release.
+     - The lines settled one after another and the long gates charged slowly.
+     - L = 1 µm mirrors, a separate branch for vbnc and more branch current:
+       about 110 ns.
+   * - Gain fell to 57.5 dB at ff, 85 °C and 1.71 V, and to 66.5 to 68 dB at
+       the 1.23 V end of the swing.
+     - The PMOS cascode went into triode.
+     - Wider sources and cascodes and a retuned cascode bias: 66.5 dB at that
+       crossing.
+   * - The CMFB share switch kicked 0.5 mV differentially.
+     - Oversized share switches.
+     - Minimum lvt gates, and cm2 switches only after the sampling bank has
+       opened.
+   * - Residue errors of up to 18 mV per step at fast.
+     - The top_sum switches opened together with the bottom-plate switches,
+       which injected charge onto the summing nodes. The OTA's 0.43 pF of input
+       gate kept it into the next cycle.
+     - A middle phase in the clock generator opens top_sum after the sampling
+       top plates and before any bottom-plate switch.
+
+Comparator and clock generator
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - 9 mV of comparator hysteresis.
+     - A NAND SR latch straight on the StrongARM nodes loaded them by the held
+       state.
+     - One inverter per latch node into a NOR latch.
+   * - 117 nA of comparator leakage in reset at fast and 85 °C.
+     - Minimum-length pfet_01v8 leaks about 44 nA/µm there.
+     - hvt logic PMOS and a 0.3 µm tail: about 1 nA.
+   * - latch_b sat at 1.27 V and drew 100 µA, and lines closed and reopened.
+     - The latch pass devices had gate and source swapped.
+     - Terminal order corrected.
+   * - A gap of only 1.3 ns at tt.
+     - Eleven delay stages of 0.5 µm were too fast.
+     - Twelve stages of 0.8 µm.
+   * - Late controls were lost at slow.
+     - A slow latch_b closed the keeper loop while the pass gate still drove
+       the held node.
+     - 2 µm drivers on both latch-enable lines.
+   * - A release from power-down while clk was high closed stale controls, and
+       strobe and cm2 pulsed.
+     - Nothing held the phases until a complete gap had passed.
+     - A guard latch, cleared by pd and set at the end of the first gap.
+   * - pd rising in a gap cut a 1.5 ns cm1 pulse.
+     - cm1 was not gated by the guard.
+     - cm1 gated by the guard.
+   * - NAME_b edges of 0.54 ns at slow.
+     - Undersized NAND and driver.
+     - Larger NAND and driver devices.
+   * - Comparator offset σ of 3.0 mV against the 3 mV target.
+     - 16 µm input pair.
+     - 20 µm input pair: 2.72 mV.
+
+Logic
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The offset conversion ran twice, and the scaling overlapped the second.
+     - Starting from idle, the sequencer read the calibration state while the
+       previous conversion's result was still waiting to be applied.
+     - While a result is pending, the sequencer uses the predicted next state.
+   * - A fault that accumulated conversions spoiled by pd passed the test at
+       cal_avg = 3.
+     - One wrong D(14) averages below one register step.
+     - A cal_avg = 0 case with pd just before the last strobe.
+
+Converter testbench
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A 1 µs stretch of the whole converter took 57 s of CPU time, which put
+       the converter run near an hour.
+     - ngspice lowers the truncation tolerance trtol from 7 to 1 when XSPICE
+       parts are present.
+     - ``set xtrtol=7`` restores the standard tolerance: 19 s for the same
+       stretch.
