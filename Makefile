@@ -23,11 +23,11 @@ $(PATTERN): bench/patterns/settling_pattern.sv
 
 # Converter at the typical corner
 typ: logic
-	signoff sim $(CONFIG) converter --corner tt
+	signoff sim $(CONFIG) converter --corner tt --samples 0
 
 # Converter and comparator at every corner
 corners: logic
-	signoff sim $(CONFIG) converter --corner tt,slow,fast
+	signoff sim $(CONFIG) converter --corner tt,slow,fast --samples 0
 	signoff sim $(CONFIG) comparator --corner tt,slow,fast --samples 0
 
 # Mismatch samples

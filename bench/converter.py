@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import sys
 
@@ -46,7 +47,7 @@ def schedule():
     pd_rise = CLOCK_DELAY + (pd_cycle + 0.3) * PERIOD
 
     # Release just after a rising edge, the worst phase for the synchroniser
-    release_cycle = pd_cycle + int(POWER_DOWN / PERIOD) + 1
+    release_cycle = math.ceil((pd_rise + POWER_DOWN - rising(0)) / PERIOD)
     release = rising(release_cycle) + 2e-9
     end = rising(release_cycle + 4 + 3 * CONVERSION_CYCLES + 3)
     return {
@@ -145,9 +146,27 @@ def reading(log, name):
     return found
 
 
+def weights(log):
+    """Calibrated weights that the co-simulated logic reported, in LSB."""
+    found = {}
+    with open(log) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) == 4 and fields[:2] == ["calibrated", "weight"]:
+                found[int(fields[2])] = int(fields[3]) / 256
+            elif len(fields) == 3 and fields[:2] == ["calibrated", "offset"]:
+                found[0] = int(fields[2]) / 256
+    return found
+
+
 def analyse(folder):
     with open(os.path.join(folder, "schedule.json")) as handle:
         times = json.load(handle)
+    calibration = weights(os.path.join(folder, "ngspice.log"))
+    if calibration:
+        listed = " ".join(f"{calibration[k]:.2f}" for k in sorted(calibration) if k > 0)
+        print(f"calibrated weights in LSB, W(1) to W(14): {listed}")
+        print(f"calibrated offset in LSB: {calibration.get(0, float('nan')):.2f}")
     rows = measure.read_table(os.path.join(folder, "codes.txt"), 4)
     waveform_times = [row[0] for row in rows]
     codes = measure.strobed_codes(waveform_times, [row[1] for row in rows], [row[3] for row in rows])

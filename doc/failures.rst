@@ -138,3 +138,18 @@ Converter testbench
        parts are present.
      - ``set xtrtol=7`` restores the standard tolerance: 19 s for the same
        stretch.
+   * - The logic skipped a configuration now and then, and the whole sequence
+       ran one cycle ahead.
+     - The adc_bridge at the logic's clock input had thresholds of 0.45 and
+       0.55 vddd. A time point between them reads as X, and 0 to X followed by
+       X to 1 are two rising edges for the logic.
+     - Equal thresholds at vddd/2 on every input bridge.
+   * - With reltol relaxed to 1e-3 to save CPU time, the third amplify of a
+       calibration conversion moved by 12 mV.
+     - Newton and truncation tolerances of 1 mV on 0.9 V nodes.
+     - The converter run keeps reltol at 3e-4 (0.8 mV at the third amplify
+       against 1e-4) and uses KLU.
+   * - The converter stimulus held pd for 1.95 µs instead of 2 µs.
+     - ``int(2e-6 / period)`` truncated 11.9999 to 11 cycles.
+     - The release is the first rising edge at least 2 µs after pd rises; a
+       test of the schedule checks the length.

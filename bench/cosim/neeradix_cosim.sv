@@ -63,4 +63,11 @@ module neeradix_cosim (
 
     assign outputs[13:0] = {pd_analog, cmfb_reset, code, valid, calibrated};
 
+    // Report the calibrated weights in 1/256 LSB
+    always @(posedge calibrated) begin
+        for (int k = 1; k <= 14; k++)
+            $display("calibrated weight %0d %0d", k, logic_top.weights.weight[k]);
+        $display("calibrated offset %0d", logic_top.offset);
+    end
+
 endmodule

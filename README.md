@@ -31,18 +31,64 @@ packets and wakes up without recalibrating.
                                        rst_n, cal_avg+-------------+
 ```
 
+## Ports
+
+The analog macro is `adc_core` and the logic is `neeradix_logic`; their inner
+ports, the switch controls and the cycle tables are in `doc/blocks.rst`.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdda, vss | supply | analog supply 1.71 to 1.89 V, one ground |
+| vddd | supply | always-on supply of the logic and its weight register |
+| vinp, vinn | in | input, 1.2 Vpp differential about 0.9 V |
+| vrefp, vrefn, vcm | in | references 1.21, 0.59 and 0.9 V (Vr = 0.62 V) |
+| ibias | in | 10 µA bias current |
+| clk | in | 6 MHz, 12 cycles per conversion |
+| pd | in | power-down, high active, asynchronous to clk |
+| rst_n | in | low resets the logic and loads the nominal weights |
+| cal_avg[1:0] | in | calibration average count 4^cal_avg |
+| code[9:0] | out | offset binary, 512 at zero input |
+| valid | out | high for one cycle when code is new |
+
+Calibration starts by itself whenever pd is low and the weights are not
+calibrated. With cal_avg = 0 it takes 222 cycles (37 µs) from reset release
+to the first conversion. The first valid after a power-down comes 16 clock
+edges after pd is released.
+
 ## Results
 
-Every figure names the run that made it. "Schematic" means the transistor
-netlists of `circuits/` with estimated wire loads; nothing is extracted from a
-layout yet, and the model is not built yet.
+Every figure below comes from one whole `signoff run signoff/neeradix.toml`
+on the transistor netlists of `circuits/` with estimated wire loads
+(schematic). Nothing is extracted from a layout yet, and the model is not built
+yet, so its rows are not measured.
 
-| Row | Limit | Result | Source | Run |
+| Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Calibrated error, six DC inputs, tt | ≤ 3 LSB | see below | schematic | `make typ` |
+| Calibrated error over six DC inputs, typical corner | ≤ 3 LSB | 2.13 LSB | tt | schematic |
+| Calibrated error over six DC inputs, every corner | ≤ 3 LSB | 2.13 LSB | tt (slow 1.00, fast 1.67) | schematic |
+| Calibrated error with mismatch, 3 samples | ≤ 3 LSB | 2.47 LSB | tt, sample 3 | schematic |
+| Active power of the analog blocks | ≤ 3 mW | 0.58 mW | tt | schematic |
+| Wake-up to a conversion within 1 LSB | ≤ 3 µs | 2.67 µs | slow | schematic |
+| Power-down current, five pins | ≤ 2 µA | 0.10 µA | fast, 85 °C | schematic |
+| Residue settling to 0.1% | ≤ 70 ns | 40.4 ns | fast | schematic, not yet extracted |
+| Comparator offset σ, 30 samples | ≤ 5 mV | 2.72 mV | tt | schematic |
+| OTA phase margin, hold and amplify | ≥ 60° | 78.8° | slow | schematic |
+| CMFB phase margin, hold and amplify | ≥ 45° | 83.2° | tt | schematic |
+| Gate-line moves before the top plate opens | 0 | 0 | tt | schematic |
+| Model against transistors | ≤ 2 LSB | not measured | | model not built |
+| SNDR near Nyquist | ≥ 56 dB | not measured | | model not built |
+| SFDR near Nyquist (stretch) | ≥ 68 dB | not measured | | model not built |
+| Logic bench and reset test | 0 | not measured | | bench not built |
+| Routed logic slack and violations | ≥ 0 ns, 0 | not measured | | flow not built |
 
-The complete list of rows, with the ones not met yet and the reason, is printed
-by CI from `signoff/pending`.
+One converter run (calibration, six conversions, power-down and three
+conversions, 61 µs of transient) took 16.8 minutes of CPU time at the slow
+corner when run alone with `signoff sim signoff/neeradix.toml converter
+--corner slow --samples 0`, and 22 to 24 minutes each when eight simulations
+shared the machine in the whole run.
+
+Everything that is not met or not built yet is listed, with its reason, in
+`signoff/pending`, which CI prints.
 
 ## Getting started
 
