@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan of neeradix was reviewed before any circuit was designed, by
-readers who had only the specification and the plan and who worked concrete
-cases through it. Every finding below comes with the case that fails, and the
-fix is in the design. A second reading of the plan added the cases N1 to N5.
-The last column names the test or run that covers the finding, or says that
-it is still open, and why. Open items also stand in ``signoff/pending``.
+The plan of neeradix was reviewed before any circuit was designed, from the
+specification and the plan alone, by working concrete cases through it. Every
+finding below comes with the case that fails, and the fix is in the design. A
+second reading of the plan added the cases N1 to N5. The last column names the
+test or run that covers the finding, or says that it is still open and why.
+Open items also stand in ``signoff/pending``.
 
 Serious findings
 ----------------
@@ -121,7 +121,7 @@ Minor findings
      - The converter run was about 20 minutes, and CI about 50 minutes.
      - Weights 9 to 14 stay nominal, 2 µs of power-down, no fault on the
        converter.
-     - The CPU time of the converter run at slow is given in the datasheet.
+     - The CPU time of the converter run at slow is given in the README.
    * - R15
      - Settling left 6 ns of margin at τ = 8 ns.
      - Loop τ at most 7 ns.

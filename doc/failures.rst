@@ -148,7 +148,8 @@ Converter testbench
        calibration conversion moved by 12 mV.
      - Newton and truncation tolerances of 1 mV on 0.9 V nodes.
      - The converter run keeps reltol at 3e-4 (0.8 mV at the third amplify
-       against 1e-4) and uses KLU.
+       against 1e-4) and uses KLU. Whole converter runs at tt with 3e-4 and
+       1e-4 gave the same ten codes, in 21.5 and 30.8 minutes of CPU time.
    * - The converter stimulus held pd for 1.95 µs instead of 2 µs.
      - ``int(2e-6 / period)`` truncated 11.9999 to 11 cycles.
      - The release is the first rising edge at least 2 µs after pd rises; a

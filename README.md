@@ -87,6 +87,11 @@ corner when run alone with `signoff sim signoff/neeradix.toml converter
 --corner slow --samples 0`, and 22 to 24 minutes each when eight simulations
 shared the machine in the whole run.
 
+At tt and fast the six codes lie on a line about 0.4% steeper than the ideal
+one, which makes up most of the 2.1 LSB at tt; at slow it is absent. Runs with
+reltol 1e-4 and 3e-4 gave the same codes, so it is not numerical, and its
+cause has not been found yet.
+
 Everything that is not met or not built yet is listed, with its reason, in
 `signoff/pending`, which CI prints.
 
