@@ -9,6 +9,7 @@ import unittest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 import converter  # noqa: E402
 import measure  # noqa: E402
+from scratch_files import FileTestCase  # noqa: E402
 
 
 class Schedule(unittest.TestCase):
@@ -43,13 +44,8 @@ class Schedule(unittest.TestCase):
         self.assertGreater(self.times["end"] - self.times["release"], 40 * converter.PERIOD)
 
 
-class Readings(unittest.TestCase):
-    def write(self, text):
-        handle = tempfile.NamedTemporaryFile("w", suffix=".log", delete=False)
-        handle.write(text)
-        handle.close()
-        self.addCleanup(os.unlink, handle.name)
-        return handle.name
+class Readings(FileTestCase):
+    suffix = ".log"
 
     def test_known_reading(self):
         log = self.write("noise\nreading mean_power 5.848e-04\nreading mean_common_mode 0.907\n")

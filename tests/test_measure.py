@@ -3,11 +3,11 @@
 import math
 import os
 import sys
-import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 import measure  # noqa: E402
+from scratch_files import FileTestCase  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
@@ -27,13 +27,8 @@ def grid(stop, step):
     return [index * step for index in range(count + 1)]
 
 
-class ReadTable(unittest.TestCase):
-    def write(self, text):
-        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
-        handle.write(text)
-        handle.close()
-        self.addCleanup(os.unlink, handle.name)
-        return handle.name
+class ReadTable(FileTestCase):
+    suffix = ".txt"
 
     def test_known_table(self):
         path = self.write(" 0.0 1.5 0.0 2.5\n 1e-9 1.6 1e-9 -2.5\n")
