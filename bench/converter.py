@@ -162,7 +162,7 @@ def weights(log):
 def analyse(folder):
     with open(os.path.join(folder, "schedule.json")) as handle:
         times = json.load(handle)
-    calibration = weights(os.path.join(folder, "ngspice.log"))
+    calibration = weights(os.path.join(folder, "converter.log"))
     if calibration:
         listed = " ".join(f"{calibration[k]:.2f}" for k in sorted(calibration) if k > 0)
         print(f"calibrated weights in LSB, W(1) to W(14): {listed}")
@@ -188,8 +188,8 @@ def analyse(folder):
     if not found:
         print("no conversion after release came within 1 LSB; wake_us is a lower bound")
 
-    power = reading(os.path.join(folder, "ngspice.log"), "mean_power")
-    common_mode = reading(os.path.join(folder, "ngspice.log"), "mean_common_mode")
+    power = reading(os.path.join(folder, "converter.log"), "mean_power")
+    common_mode = reading(os.path.join(folder, "converter.log"), "mean_common_mode")
     print(f"cal_error_lsb = {worst:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"wake_us = {seconds * 1e6:.4f}")
