@@ -138,6 +138,13 @@ Converter testbench
        parts are present.
      - ``set xtrtol=7`` restores the standard tolerance: 19 s for the same
        stretch.
+   * - With the finished blocks the converter run still needed about 45
+       minutes of CPU time.
+     - About 640 MOSFETs, half of them in the clock generator, and about 400
+       time points per cycle around the clock edges.
+     - Dynamic gap latches (8 instead of 14 MOSFETs a control), the logic's
+       outputs as 2 kΩ drives in place of 19 buffer cells, KLU, a 5 ns output
+       step and reltol 3e-4: 16.8 minutes at slow.
    * - The logic skipped a configuration now and then, and the whole sequence
        ran one cycle ahead.
      - The adc_bridge at the logic's clock input had thresholds of 0.45 and
