@@ -84,7 +84,7 @@ yet, so its rows are not measured.
 One converter run (calibration, six conversions, power-down and three
 conversions, 61 µs of transient) took 16.8 minutes of CPU time at the slow
 corner when run alone with `signoff sim signoff/neeradix.toml converter
---corner slow --samples 0`, and 22 to 25 minutes each when eight simulations
+--corner slow --samples 0`, and 22 to 26 minutes each when eight simulations
 shared the machine in the whole run.
 
 At tt and fast the six codes lie on a line about 0.4% steeper than the ideal
