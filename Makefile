@@ -1,12 +1,14 @@
 # neeradix build and run targets
 
 CONFIG := signoff/neeradix.toml
+CROSSINGS := crossings/neeradix-crossings.toml
+CROSSING_CORNERS := slow,slow_1v89,fast_1v71,slow_passives_low,fast_passives_high
 SIGNOFF_CORES ?= 8
 RTL := $(sort $(wildcard rtl/*.sv))
 LOGIC := build/logic/neeradix_cosim.vvp
 PATTERN := build/logic/settling_pattern.vvp
 
-.PHONY: all logic typ corners mc test synth signoff clean
+.PHONY: all logic typ corners mc crossings test synth signoff clean
 
 all: logic
 
@@ -25,15 +27,19 @@ $(PATTERN): bench/patterns/settling_pattern.sv
 typ: logic
 	signoff sim $(CONFIG) converter --corner tt --samples 0
 
-# Converter and comparator at every corner
+# Converter, comparator and stage at every corner
 corners: logic
 	signoff sim $(CONFIG) converter --corner tt,slow,fast --samples 0
-	signoff sim $(CONFIG) comparator --corner tt,slow,fast --samples 0
+	signoff sim $(CONFIG) comparator stage --corner tt,slow,fast --samples 0
 
 # Mismatch samples
 mc: logic
 	signoff sim $(CONFIG) converter --corner tt --samples 3
-	signoff sim $(CONFIG) comparator --corner tt --samples 30
+	signoff sim $(CONFIG) comparator stage --corner tt --samples 30
+
+# Shortest bench of each block at the crossing corners, outside CI
+crossings: logic
+	signoff sim $(CROSSINGS) switches loop comparator stage wake powerdown timing --corner $(CROSSING_CORNERS) --samples 0 -j $(SIGNOFF_CORES)
 
 # Tests of the project's own code
 test: logic synth

@@ -150,13 +150,16 @@ def wake_time(codes, release, reference, tolerance=1.0):
     return after[-1][0] - release, False
 
 
-def settling_time(times, values, start, end, fraction):
+def settling_time(times, values, start, end, fraction, settled_at=None):
     """Time from `start` until the waveform stays within `fraction` of its
-    step around its value at `end`; the step runs from the value at `start`."""
-    if not start < end:
+    step around its settled value, up to `end`. The settled value is the
+    value at `settled_at`, or at `end` when none is given; the step runs
+    from the value at `start` to it."""
+    settled_at = end if settled_at is None else settled_at
+    if not start < end <= settled_at:
         raise MeasureError("settling window is empty")
     initial = interpolate(times, values, start)
-    final = interpolate(times, values, end)
+    final = interpolate(times, values, settled_at)
     step = abs(final - initial)
     if step == 0:
         raise MeasureError(f"no step at {start:.4g} s")
@@ -167,6 +170,8 @@ def settling_time(times, values, start, end, fraction):
             last_outside = times[index]
     if last_outside == start:
         return 0.0, step
+    if last_outside >= end:
+        return end - start, step
     following = next(index for index in range(len(times)) if times[index] > last_outside)
     before, after = values[following - 1], values[following]
     target = final + band if before > final else final - band
@@ -177,6 +182,28 @@ def settling_time(times, values, start, end, fraction):
         share = min(max(share, 0.0), 1.0)
         crossing = times[following - 1] + share * (times[following] - times[following - 1])
     return crossing - start, step
+
+
+def cycle_settling(times, values, start, strobe, settled_at, fraction):
+    """Settling of one clock cycle against its settled value.
+
+    The step runs from the value at `start` to the value at `settled_at`,
+    which is taken just before the next configuration moves anything. Only
+    the waveform up to `strobe` counts, because the comparator's kick after
+    the strobe is not part of the step. A waveform still outside the band at
+    the strobe reads the whole time to the strobe. Returns (seconds, step,
+    strobe error), where the strobe error is the value at `strobe` less the
+    settled value, as a fraction of the step, positive when the waveform has
+    overshot.
+    """
+    if not start < strobe < settled_at:
+        raise MeasureError("strobe must lie between the start and the settled instant")
+    seconds, step = settling_time(times, values, start, strobe, fraction, settled_at)
+    initial = interpolate(times, values, start)
+    final = interpolate(times, values, settled_at)
+    direction = 1.0 if final > initial else -1.0
+    error = direction * (interpolate(times, values, strobe) - final) / step
+    return seconds, step, error
 
 
 def early_moves(edges, top_plate, lines, level, window):

@@ -8,15 +8,29 @@ import measure  # noqa: E402
 
 PERIOD = 1 / 6e6
 FIRST_EDGE = 20e-9 + 0.5e-9
+GAIN = 27 / 14
+REFERENCE = 0.62
 
-# Pattern cycle c starts at clk rising edge c + 2, after reset release. Steps
-# under 0.1 V are left out: 0.1% of them is near the simulator's tolerance.
-MEASURED_CYCLES = [5, 8, 9, 10]
+# Pattern cycle c starts at clk rising edge c + 2, after reset release.
 PATTERN_OFFSET = 2
 
-# The comparator strobes at the falling edge; the residue it reads is the
-# final value, taken 2 ns before.
-STROBE_MARGIN = 2e-9
+# Cycles measured, with the ideal residue each one settles to. Cycles 3 to 6
+# convert +0.01 V and cycles 7 to 10 convert 0.2988 V (D(1) = D(2) = +1).
+# Steps under 0.1 V are left out: 0.1% of them is near the simulator's
+# tolerance.
+HOLD_INPUT = 0.2988
+FIRST_RESIDUE = GAIN * HOLD_INPUT - (GAIN - 1) * REFERENCE
+IDEAL = {
+    5: GAIN * 0.01 - (GAIN - 1) * REFERENCE,
+    8: HOLD_INPUT,
+    9: FIRST_RESIDUE,
+    10: GAIN * FIRST_RESIDUE - (GAIN - 1) * REFERENCE,
+}
+HOLD_CYCLE = 8
+
+# Take the settled value 1 ns before the next rising edge, before the next
+# sampling bank's top plate opens, and the strobe error at the falling edge.
+SETTLED_MARGIN = 1e-9
 
 
 def main():
@@ -25,13 +39,18 @@ def main():
         rows = measure.read_table(os.path.join(folder, "settling.txt"), 4)
         times = [row[0] for row in rows]
         residue = [row[1] for row in rows]
-        for cycle in MEASURED_CYCLES:
+        for cycle, ideal in IDEAL.items():
             start = FIRST_EDGE + (cycle + PATTERN_OFFSET) * PERIOD
-            end = start + PERIOD / 2 - STROBE_MARGIN
-            seconds, step = measure.settling_time(times, residue, start, end, 1e-3)
-            final = measure.interpolate(times, residue, end)
-            print(f"cycle {cycle}: step {step * 1e3:.1f} mV to {final * 1e3:.1f} mV")
+            strobe = start + PERIOD / 2
+            settled_at = start + PERIOD - SETTLED_MARGIN
+            seconds, step, error = measure.cycle_settling(times, residue, start, strobe, settled_at, 1e-3)
+            final = measure.interpolate(times, residue, settled_at)
+            print(f"cycle {cycle}: step {step * 1e3:.1f} mV to {final * 1e3:.2f} mV, ideal {ideal * 1e3:.2f} mV")
             print(f"settle_ns = {seconds * 1e9:.3f}")
+            print(f"strobe_error_pct = {error * 100:.4f}")
+            print(f"residue_error_mv = {(final - ideal) * 1e3:.3f}")
+            if cycle == HOLD_CYCLE:
+                print(f"hold_gain = {final / HOLD_INPUT:.5f}")
     except measure.MeasureError as error:
         print(f"settling: {error}", file=sys.stderr)
         sys.exit(1)

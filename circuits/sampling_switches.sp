@@ -5,15 +5,15 @@
 
 * Every gate that passes 0.6 to 1.2 V is a transmission gate of lvt devices: at ss, -40 C
 * and 1.71 V the body effect leaves a standard nfet at 0.9 V almost off. pfet_01v8_lvt has
-* a 0.35 um minimum length. A 4/4 um gate measured 2.9 kohm at 0.9 V at slow and 0.67 kohm
-* at tt in a DC sweep, so a 20/20 um gate gives about 580 and 135 ohm. Gate loads per line,
-* both sides: 20 um lines about 50 fF (NAME) and 130 fF (NAME_b), 8 um lines about 20 fF
-* and 50 fF.
+* a 0.35 um minimum length. At the slow corner a 4/4 um gate has up to 3.8 kohm near vcm,
+* and 8/8 and 20/20 um gates up to 1.8 and 0.7 kohm from 0.55 to 1.25 V (bench switches).
+* Gate loads per line, both sides: 20 um lines about 50 fF (NAME) and 130 fF (NAME_b),
+* 8 um lines about 20 fF and 50 fF, 4 um lines about 10 fF and 25 fF.
 
 * Bank A side p
-* top plate carries 27 units, so 20 um keeps tracking near 1 ns at slow
-xn_a_top_vcm_p top_a_p a_top_vcm vcm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xp_a_top_vcm_p top_a_p a_top_vcm_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* top plate to vcm, small because its charge decides the sampled value
+xn_a_top_vcm_p top_a_p a_top_vcm vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_a_top_vcm_p top_a_p a_top_vcm_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * in the feedback path, 20 um keeps its pole above 300 MHz
 xn_a_top_sum_p top_a_p a_top_sum sump vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xp_a_top_sum_p top_a_p a_top_sum_b sump vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.6 ps=40.6
@@ -26,14 +26,15 @@ xn_a_cs_out_p cs_a_p a_cs_out outp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad
 xp_a_cs_out_p cs_a_p a_cs_out_b outp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xn_a_cf_out_p cf_a_p a_cf_out outp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xp_a_cf_out_p cf_a_p a_cf_out_b outp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* references: vrefp through a pfet, vrefn through an nfet, each with 0.5 V or more of drive
+* references: vrefp through a standard pfet, whose body at vdda leaves 1.1 to 2.3 kohm
+* (tt to ss, -40 C, 1.89 V), and vrefn through an lvt nfet, 0.25 to 0.36 kohm
 xp_a_dac_pos_p cs_a_p a_dac_pos_b vrefp vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xn_a_dac_neg_p cs_a_p a_dac_neg vrefn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Bank A side n
-* top plate carries 27 units, so 20 um keeps tracking near 1 ns at slow
-xn_a_top_vcm_n top_a_n a_top_vcm vcm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xp_a_top_vcm_n top_a_n a_top_vcm_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* top plate to vcm, small because its charge decides the sampled value
+xn_a_top_vcm_n top_a_n a_top_vcm vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_a_top_vcm_n top_a_n a_top_vcm_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * in the feedback path, 20 um keeps its pole above 300 MHz
 xn_a_top_sum_n top_a_n a_top_sum sumn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xp_a_top_sum_n top_a_n a_top_sum_b sumn vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.6 ps=40.6
@@ -46,14 +47,15 @@ xn_a_cs_out_n cs_a_n a_cs_out outn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad
 xp_a_cs_out_n cs_a_n a_cs_out_b outn vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xn_a_cf_out_n cf_a_n a_cf_out outn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xp_a_cf_out_n cf_a_n a_cf_out_b outn vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* references: vrefp through a pfet, vrefn through an nfet, each with 0.5 V or more of drive
+* references: vrefp through a standard pfet, whose body at vdda leaves 1.1 to 2.3 kohm
+* (tt to ss, -40 C, 1.89 V), and vrefn through an lvt nfet, 0.25 to 0.36 kohm
 xn_a_dac_pos_n cs_a_n a_dac_pos vrefn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_a_dac_neg_n cs_a_n a_dac_neg_b vrefp vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * Bank B side p
-* top plate carries 27 units, so 20 um keeps tracking near 1 ns at slow
-xn_b_top_vcm_p top_b_p b_top_vcm vcm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xp_b_top_vcm_p top_b_p b_top_vcm_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* top plate to vcm, small because its charge decides the sampled value
+xn_b_top_vcm_p top_b_p b_top_vcm vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_b_top_vcm_p top_b_p b_top_vcm_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * in the feedback path, 20 um keeps its pole above 300 MHz
 xn_b_top_sum_p top_b_p b_top_sum sump vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xp_b_top_sum_p top_b_p b_top_sum_b sump vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.6 ps=40.6
@@ -66,14 +68,15 @@ xn_b_cs_out_p cs_b_p b_cs_out outp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad
 xp_b_cs_out_p cs_b_p b_cs_out_b outp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xn_b_cf_out_p cf_b_p b_cf_out outp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xp_b_cf_out_p cf_b_p b_cf_out_b outp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* references: vrefp through a pfet, vrefn through an nfet, each with 0.5 V or more of drive
+* references: vrefp through a standard pfet, whose body at vdda leaves 1.1 to 2.3 kohm
+* (tt to ss, -40 C, 1.89 V), and vrefn through an lvt nfet, 0.25 to 0.36 kohm
 xp_b_dac_pos_p cs_b_p b_dac_pos_b vrefp vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xn_b_dac_neg_p cs_b_p b_dac_neg vrefn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Bank B side n
-* top plate carries 27 units, so 20 um keeps tracking near 1 ns at slow
-xn_b_top_vcm_n top_b_n b_top_vcm vcm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xp_b_top_vcm_n top_b_n b_top_vcm_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* top plate to vcm, small because its charge decides the sampled value
+xn_b_top_vcm_n top_b_n b_top_vcm vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_b_top_vcm_n top_b_n b_top_vcm_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * in the feedback path, 20 um keeps its pole above 300 MHz
 xn_b_top_sum_n top_b_n b_top_sum sumn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xp_b_top_sum_n top_b_n b_top_sum_b sumn vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.6 ps=40.6
@@ -86,7 +89,8 @@ xn_b_cs_out_n cs_b_n b_cs_out outn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad
 xp_b_cs_out_n cs_b_n b_cs_out_b outn vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xn_b_cf_out_n cf_b_n b_cf_out outn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xp_b_cf_out_n cf_b_n b_cf_out_b outn vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* references: vrefp through a pfet, vrefn through an nfet, each with 0.5 V or more of drive
+* references: vrefp through a standard pfet, whose body at vdda leaves 1.1 to 2.3 kohm
+* (tt to ss, -40 C, 1.89 V), and vrefn through an lvt nfet, 0.25 to 0.36 kohm
 xn_b_dac_pos_n cs_b_n b_dac_pos vrefn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_b_dac_neg_n cs_b_n b_dac_neg_b vrefp vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 

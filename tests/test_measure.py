@@ -189,6 +189,83 @@ class SettlingTime(unittest.TestCase):
             measure.settling_time(times, values, 10e-9, 300e-9, 1e-3)
 
 
+class CycleSettling(unittest.TestCase):
+    period = 1 / 6e6
+    start = 10e-9
+
+    def cycle(self, shape):
+        times = grid(self.start + self.period, 0.05e-9)
+        values = [0.9 + (shape(t - self.start) if t > self.start else 0.0) for t in times]
+        return times, values
+
+    def measure(self, times, values):
+        strobe = self.start + self.period / 2
+        settled_at = self.start + self.period - 1e-9
+        return measure.cycle_settling(times, values, self.start, strobe, settled_at, 1e-3)
+
+    def test_settled_value_not_strobe_value(self):
+        # Against the value at the strobe this exponential reads 68.7 ns.
+        tau = 10.5e-9
+        times, values = self.cycle(lambda t: 0.5 * (1 - math.exp(-t / tau)))
+        seconds, step, error = self.measure(times, values)
+        self.assertAlmostEqual(seconds, tau * math.log(1000), delta=0.1e-9)
+        self.assertAlmostEqual(step, 0.5, delta=1e-6)
+        self.assertAlmostEqual(error, -math.exp(-(self.period / 2) / tau), delta=1e-5)
+
+    def test_falling_step_has_the_same_error_sign(self):
+        tau = 10.5e-9
+        times, values = self.cycle(lambda t: -0.5 * (1 - math.exp(-t / tau)))
+        seconds, _, error = self.measure(times, values)
+        self.assertAlmostEqual(seconds, tau * math.log(1000), delta=0.1e-9)
+        self.assertLess(error, 0)
+
+    def test_slow_tail_sets_the_time(self):
+        # 0.3% of the step arrives with 60 ns, and the measure must follow it
+        # to the settled value: about 62.5 ns, where the fast part alone
+        # settles in 48 ns.
+        def shape(t):
+            return 1 - math.exp(-t / 7e-9) + 0.003 * (1 - math.exp(-t / 60e-9))
+        times, values = self.cycle(shape)
+        seconds, step, _ = self.measure(times, values)
+        final = shape(self.period - 1e-9)
+        low, high = 0.0, 150e-9
+        for _ in range(60):
+            middle = (low + high) / 2
+            if final - shape(middle) > 1e-3 * step:
+                low = middle
+            else:
+                high = middle
+        self.assertAlmostEqual(seconds, low, delta=0.1e-9)
+        self.assertGreater(seconds, 60e-9)
+
+    def test_kick_after_the_strobe_is_left_out(self):
+        tau = 7e-9
+        kick = self.period / 2 + 5e-9
+
+        def shape(t):
+            return 0.5 * (1 - math.exp(-t / tau)) - (0.01 * math.exp(-(t - kick) / 5e-9) if t > kick else 0.0)
+        times, values = self.cycle(shape)
+        seconds, _, _ = self.measure(times, values)
+        self.assertAlmostEqual(seconds, tau * math.log(1000), delta=0.1e-9)
+
+    def test_unsettled_at_the_strobe_reads_the_strobe(self):
+        tau = 20e-9
+        times, values = self.cycle(lambda t: 0.5 * (1 - math.exp(-t / tau)))
+        seconds, _, error = self.measure(times, values)
+        self.assertAlmostEqual(seconds, self.period / 2, delta=0.1e-9)
+        self.assertLess(error, -1e-3)
+
+    def test_overshoot_is_positive(self):
+        times, values = self.cycle(lambda t: 0.5 * (1 - math.exp(-t / 5e-9)) + 0.01 * math.exp(-t / 30e-9))
+        _, _, error = self.measure(times, values)
+        self.assertGreater(error, 0)
+
+    def test_strobe_outside_the_cycle_fails(self):
+        times, values = self.cycle(lambda t: 0.5 * (1 - math.exp(-t / 5e-9)))
+        with self.assertRaises(MeasureError):
+            measure.cycle_settling(times, values, self.start, self.start + self.period, self.start + 100e-9, 1e-3)
+
+
 class EarlyMoves(unittest.TestCase):
     def line(self, falls, rises):
         times = grid(400e-9, 0.1e-9)

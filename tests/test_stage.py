@@ -1,0 +1,118 @@
+"""Residue stage testbench tests"""
+
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import measure  # noqa: E402
+import stage  # noqa: E402
+import stage_pattern as pattern  # noqa: E402
+
+
+def settled_values(hold_gain=1.001, hold_offset=0.001, radix_a=1.92, dac_a=0.57, offset_a=0.004,
+                   radix_b=1.935, dac_b=0.58, offset_b=-0.002):
+    """Settled residues of the three conversions for a stage with known figures."""
+    values = {}
+    for index, (volts, decision_a, decision_b, decision_last) in enumerate(pattern.CONVERSIONS):
+        first = radix_a * (volts + hold_offset) - decision_a * dac_a
+        second = radix_b * first - decision_b * dac_b + offset_b
+        values[stage.HOLDS[index]] = hold_gain * volts + hold_offset
+        values[stage.AMPLIFY_A[index]] = first
+        values[stage.AMPLIFY_B[index]] = second
+        values[stage.AMPLIFY_LAST[index]] = radix_a * second - decision_last * dac_a + offset_a
+    return values
+
+
+class StageFigures(unittest.TestCase):
+    def test_known_stage(self):
+        print("stage figures of a known stage")
+        figures = stage.stage_figures(settled_values())
+        expected = {"hold_gain": 1.001, "input_offset": 0.001, "radix_a": 1.92, "dac_a": 0.57,
+                    "threshold_a": 0.004, "radix_b": 1.935, "dac_b": 0.58, "threshold_b": -0.002}
+        for name, value in expected.items():
+            self.assertAlmostEqual(figures[name], value, delta=1e-9, msg=name)
+
+    def test_banks_are_not_swapped(self):
+        figures = stage.stage_figures(settled_values(radix_a=1.90, radix_b=1.95, offset_a=0.01, offset_b=-0.01))
+        self.assertAlmostEqual(figures["radix_a"], 1.90, delta=1e-9)
+        self.assertAlmostEqual(figures["radix_b"], 1.95, delta=1e-9)
+        self.assertGreater(figures["threshold_a"], 0)
+        self.assertLess(figures["threshold_b"], 0)
+
+    def test_input_offset_is_not_a_bank_offset(self):
+        # An offset taken at sampling passes through bank A amplified by its
+        # radix and shifts no threshold of its own.
+        figures = stage.stage_figures(settled_values(hold_offset=0.005, offset_a=0.0, offset_b=0.0))
+        self.assertAlmostEqual(figures["input_offset"], 0.005, delta=1e-9)
+        self.assertAlmostEqual(figures["threshold_a"], 0.0, delta=1e-9)
+        self.assertAlmostEqual(figures["threshold_b"], 0.0, delta=1e-9)
+
+    def test_dac_sign_is_kept(self):
+        figures = stage.stage_figures(settled_values(dac_a=-0.57))
+        self.assertAlmostEqual(figures["dac_a"], -0.57, delta=1e-9)
+
+    def test_missing_cycle_fails(self):
+        values = settled_values()
+        del values[stage.AMPLIFY_B[1]]
+        with self.assertRaises(measure.MeasureError):
+            stage.stage_figures(values)
+
+    def test_equal_residues_fail(self):
+        values = settled_values()
+        values[stage.AMPLIFY_A[2]] = values[stage.AMPLIFY_A[1]]
+        with self.assertRaises(measure.MeasureError):
+            stage.stage_figures(values)
+
+
+class Stimulus(unittest.TestCase):
+    def test_committed_stimuli_are_current(self):
+        print("regenerating the stage and wake-up stimuli")
+        folder = os.path.dirname(pattern.__file__)
+        with tempfile.TemporaryDirectory() as scratch:
+            for name, sequence in pattern.STIMULI.items():
+                path = os.path.join(scratch, name)
+                pattern.write(path, sequence())
+                with open(path) as handle, open(os.path.join(folder, name)) as committed:
+                    self.assertEqual(committed.read(), handle.read(), msg=name)
+
+    def test_wake_conversions_match(self):
+        # The first conversion after release repeats exactly in the second.
+        sequence = pattern.wake_cycles()
+        first = pattern.POWER_DOWN_CYCLES + 2
+        self.assertTrue(all(cycle.power_down for cycle in sequence[:pattern.POWER_DOWN_CYCLES]))
+        self.assertFalse(any(cycle.power_down for cycle in sequence[pattern.POWER_DOWN_CYCLES:]))
+        length = pattern.CONVERSION_CYCLES
+        self.assertEqual(sequence[first:first + length], sequence[first + length:first + 2 * length])
+        self.assertFalse(sequence[first].reset)
+
+    def test_phase_order_at_each_edge(self):
+        # A line that stays on still opens in the gap, and the top plate opens first.
+        sequence = pattern.cycles()
+        for cycle in range(1, len(sequence)):
+            edge = pattern.edge(cycle)
+            falls = {}
+            for name, delay in pattern.CONTROLS:
+                points = pattern.line_points(name, delay, sequence)
+                falls[name] = [time for (time, level), (_, before) in zip(points[1:], points) if before and not level
+                               and edge < time < edge + pattern.CLOSE]
+            opened = [name for name in falls if falls[name]]
+            for name in opened:
+                if name.endswith("top_vcm"):
+                    continue
+                self.assertGreater(min(falls[name]), max(max(falls[top]) for top in ("a_top_vcm", "b_top_vcm") if falls[top]))
+
+    def test_stay_on_line_opens_in_the_gap(self):
+        sequence = pattern.cycles()
+        first, hold = pattern.IDLE_CYCLES, pattern.IDLE_CYCLES + 1
+        self.assertIn("b_top_vcm", sequence[first].controls)
+        self.assertIn("b_top_vcm", sequence[hold].controls)
+        points = pattern.line_points("b_top_vcm", pattern.EARLY, sequence)
+        edge = pattern.edge(hold)
+        levels = [level for time, level in points if edge < time < edge + pattern.CLOSE]
+        self.assertIn(0, levels)
+
+
+if __name__ == "__main__":
+    unittest.main()
