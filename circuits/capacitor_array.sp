@@ -7,6 +7,8 @@
 * so that every unit draws its own mismatch. The MIM top plate (c0) faces the summing
 * node, and the metal3 bottom plate (c1), which has the larger substrate capacitance,
 * is driven from the switches.
+* The drawn array's extraction supplies the wiring, so this netlist has no
+* wire loads, and vss reaches only the dummies and shields of the layout.
 
 * Bank a side p Cs
 xcs_a_p_1 top_a_p cs_a_p sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
@@ -132,19 +134,4 @@ xcf_b_n_12 top_b_n cf_b_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 xcf_b_n_13 top_b_n cf_b_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 xcf_b_n_14 top_b_n cf_b_n sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
-* Wire loads
-* Top plates carry 27 units of capm routing in a common-centroid array, about 20 fF.
-* Bottom plates add the metal3 plate to substrate (0.4 fF a unit) and routing.
-cw_top_a_p top_a_p vss 20f
-cw_cs_a_p cs_a_p vss 15f
-cw_cf_a_p cf_a_p vss 15f
-cw_top_a_n top_a_n vss 20f
-cw_cs_a_n cs_a_n vss 15f
-cw_cf_a_n cf_a_n vss 15f
-cw_top_b_p top_b_p vss 20f
-cw_cs_b_p cs_b_p vss 15f
-cw_cf_b_p cf_b_p vss 15f
-cw_top_b_n top_b_n vss 20f
-cw_cs_b_n cs_b_n vss 15f
-cw_cf_b_n cf_b_n vss 15f
 .ends capacitor_array
