@@ -6,7 +6,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 LOGIC := build/logic/neeradix_cosim.vvp
 PATTERN := build/logic/settling_pattern.vvp
 
-.PHONY: all logic typ corners mc test synth signoff clean
+.PHONY: all logic typ corners mc test synth signoff layout pex clean
 
 all: logic
 
@@ -45,6 +45,32 @@ synth:
 	mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p "read_slang $(RTL) --top neeradix_logic; synth -top neeradix_logic; check -assert; select -assert-none t:\$$*latch* t:\$$_DLATCH*; tee -o build/synth/stat.txt stat"
 	@grep -i "cells" build/synth/stat.txt | head -1
+
+# Residue stage layout
+STAGE := signoff/residue_stage.toml
+PEX_CORNERS ?= tt,slow,fast
+
+layout:
+	$(PYTHON_EXE) layout/residue_stage.py build/layout/residue_stage.gds
+
+# Settling of the extracted stage beside its schematic. Both runs go ahead
+# before the exit status is taken, so that both figures are printed.
+pex: layout
+	signoff extract $(STAGE) residue_stage
+	rm -rf build/pex
+	status=0; \
+	signoff sim $(STAGE) stage_settling --corner $(PEX_CORNERS) --out build/pex/extracted || status=1; \
+	signoff sim $(STAGE) stage_settling --corner $(PEX_CORNERS) --schematic --out build/pex/schematic || status=1; \
+	for netlist in extracted schematic; do \
+		awk -F, 'NR > 1 && $$1 == "settling" {print $$2 "," $$3}' build/pex/$$netlist/spec/values.csv > build/pex/$$netlist.txt || status=1; \
+		sort -o build/pex/$$netlist.txt build/pex/$$netlist.txt; \
+		test -s build/pex/$$netlist.txt || status=1; \
+	done; \
+	join -t, -a1 -a2 -e missing -o 0,1.2,2.2 build/pex/extracted.txt build/pex/schematic.txt > build/pex/settling.txt; \
+	echo "settle_ns by corner (extracted, schematic):"; \
+	tr , ' ' < build/pex/settling.txt; \
+	if grep -q missing build/pex/settling.txt; then status=1; fi; \
+	exit $$status
 
 # Whole sign-off
 signoff: logic
