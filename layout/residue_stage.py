@@ -27,9 +27,9 @@ CUTS = {"via": (150, 170), "via2": (200, 200), "via3": (200, 200)}
 class Drawing:
     """Shapes of one cell, merged per layer when committed."""
 
-    def __init__(self, layout, name):
+    def __init__(self, layout, name, cell=None):
         self.layout = layout
-        self.cell = layout.create_cell(name)
+        self.cell = cell or layout.create_cell(name)
         self.regions = {}
 
     def rect(self, layer, x1, y1, x2, y2):
@@ -39,6 +39,7 @@ class Drawing:
     def cut(self, layer, x, y):
         """One square cut centred on (x, y)."""
         half = CUTS[layer][0] // 2
+        x, y = 5 * round(x / 5), 5 * round(y / 5)
         self.rect(layer, x - half, y - half, x + half, y + half)
 
     def cuts(self, layer, x1, y1, x2, y2):
@@ -51,6 +52,16 @@ class Drawing:
         for i in range(columns):
             for j in range(rows):
                 self.cut(layer, x0 + i * (size + space), y0 + j * (size + space))
+
+    def stack(self, lower, upper, box):
+        """Metal on every level from lower to upper, joined by cuts, over box."""
+        metals = ["met1", "met2", "met3", "met4"]
+        levels = metals[metals.index(lower): metals.index(upper) + 1]
+        for metal in levels:
+            self.rect(metal, box.left, box.bottom, box.right, box.top)
+        for metal in levels[1:]:
+            via = {"met2": "via", "met3": "via2", "met4": "via3"}[metal]
+            self.cuts(via, box.left + 100, box.bottom + 100, box.right - 100, box.top - 100)
 
     def subtract(self, layer, region):
         self.regions[layer] = self.regions.get(layer, db.Region()) - region
@@ -338,7 +349,7 @@ def draw_band(drawing, plan, tabs, bank, direction, edge, left, right):
     # Ports at the ends of the buses
     ports[inner] = ("met4", (left, left + 1000), BAND["inner_bus"])
     ports[outer] = ("met4", (right - 1000, right), BAND["outer_bus"])
-    ports[f"vss_{bank}"] = ("met4", (left, left + 1000), BAND["ground_3"])
+    ports[f"vss_{bank}"] = ("met4", (left, right), BAND["ground_3"])
     return {name: (LAYERS[layer], db.Box(x1, min(direction * (edge + d1), direction * (edge + d2)),
                                          x2, max(direction * (edge + d1), direction * (edge + d2))))
             for name, (layer, (x1, x2), (d1, d2)) in ports.items()}
@@ -397,7 +408,19 @@ def draw_stage(layout, draw_ota):
 
 def connect_ground(layout, top, array_ground, ota_ground):
     """Join the array's vss to the OTA's, which taps the substrate."""
-    raise NotImplementedError("the OTA's ground connection is drawn once its ports are known")
+    drawing = Drawing(layout, None, top)
+    (_, shield), (layer, target) = array_ground, ota_ground
+    name = next(key for key, value in LAYERS.items() if value == layer)
+
+    # Drop from the array's outer shield straight down onto the OTA's ground,
+    # then through a via stack to its layer
+    x = min(max(target.center().x, shield.left + 1000), shield.right - 1000)
+    pad = db.Box(target.center().x - 500, target.center().y - 500,
+                 target.center().x + 500, target.center().y + 500)
+    drawing.rect("met4", x - 500, pad.bottom, x + 500, shield.top)
+    drawing.rect("met4", min(x, pad.left), pad.bottom, max(x, pad.right), pad.top)
+    drawing.stack(name, "met4", pad)
+    drawing.commit()
 
 
 def main():
