@@ -3,7 +3,6 @@
 import argparse
 import importlib.util
 import os
-import sys
 
 import klayout.db as db
 
@@ -111,9 +110,10 @@ STRIP = 1200
 RING_COLUMN = 7
 RING_ROW = 5
 
-# Columns of each top plate. Every top plate takes three whole columns whose
-# positions sum to zero, so each top plate is centred on the array. Because 27 is
-# odd, the centre column can belong to none of them and holds dummies.
+# Columns of each top plate, interleaved across the array. Every top plate takes
+# three whole columns whose positions sum to zero, so each is centred on the
+# array. Because 27 is odd, the centre column can belong to none of them and
+# holds dummies.
 COLUMNS = {
     "top_a_p": (-6, 2, 4),
     "top_a_n": (-3, -2, 5),
@@ -203,7 +203,7 @@ def draw_array(layout):
     left, right = -ring_x - PLATE, ring_x + PLATE
     edge = ring_y + UNIT // 2
 
-    # Active units with their bottom-plate tabs
+    # Draw the active units and their bottom-plate tabs
     tabs = {}
     for (column, row), (top, bottom) in plan.items():
         x, y = column * PITCH_X, row * PITCH_Y
@@ -214,9 +214,9 @@ def draw_array(layout):
         drawing.cut("via2", x + sign * TAB_VIA, y)
         tabs.setdefault((column, bottom), []).append(y)
 
-    # Dummy ring and centre column, both plates on vss. The dummies give every
-    # active unit the same neighbours, and the centre column keeps the groups
-    # symmetric about it.
+    # Tie both plates of the dummy ring and the centre column to vss. The ring
+    # gives every active unit the same neighbours, and the centre column keeps
+    # the groups symmetric about it.
     for column in range(-RING_COLUMN, RING_COLUMN + 1):
         for row in range(-RING_ROW, RING_ROW + 1):
             if (column, row) in plan:
@@ -224,19 +224,19 @@ def draw_array(layout):
             live = abs(row) == RING_ROW and column in {c for cs in COLUMNS.values() for c in cs}
             draw_unit(drawing, column * PITCH_X, row * PITCH_Y, "sides" if live else "centre")
 
-    # Dummy bottom plates as one met3 frame
+    # Join the dummy bottom plates in one met3 frame
     for row in (-RING_ROW, RING_ROW):
         drawing.rect("met3", left, row * PITCH_Y - PLATE, right, row * PITCH_Y + PLATE)
     for column in (-RING_COLUMN, 0, RING_COLUMN):
         drawing.rect("met3", column * PITCH_X - PLATE, -ring_y, column * PITCH_X + PLATE, ring_y)
 
-    # Grounded met4 between columns, beside every top-plate strap (shield)
+    # Shield every top-plate strap with grounded met4 between the columns
     ground_1 = BAND["ground_1"]
     for column in range(-RING_COLUMN, RING_COLUMN):
         x = column * PITCH_X + PITCH_X // 2
         drawing.rect("met4", x - 250, -edge - ground_1[1], x + 250, edge + ground_1[1])
 
-    # Grounded straps over the dummy columns
+    # Ground the straps over the dummy columns
     for column in (-RING_COLUMN, 0, RING_COLUMN):
         x = column * PITCH_X
         drawing.rect("met4", x - STRAP, -edge - ground_1[1], x + STRAP, edge + ground_1[1])
@@ -248,8 +248,8 @@ def draw_array(layout):
     ports["vss"] = ports.pop("vss_b")
     ports.pop("vss_a")
 
-    # Grounded met2 under every column, below the straps and dummies (shield).
-    # It stops short of the dips, where its side lines go on.
+    # Shield the straps from below with grounded met2 under every column. It
+    # stops short of the dips, where its side lines go on.
     via_d = sum(BAND["strip_via"]) // 2
     reach = edge + BAND["dip_island"][0] - HOLE
     for column in range(-RING_COLUMN, RING_COLUMN + 1):
@@ -275,11 +275,11 @@ def draw_band(drawing, plan, tabs, bank, direction, edge, left, right):
     inner, outer = f"top_{bank}_p", f"top_{bank}_n"
     ports = {}
 
-    # Grounded met3 under the buses, joined to the dummy frame (shield)
+    # Shield the buses from below with grounded met3, joined to the dummy frame
     holes, islands = db.Region(), []
     box("met3", left, right, -PLATE + 140, BAND["ground_3"][1])
 
-    # Grounded met4 beside the buses; the first line lets the inner straps through
+    # Shield the buses beside with grounded met4, leaving gaps for the inner straps
     for name in ("ground_2", "ground_3"):
         box("met4", left, right, *BAND[name])
     gaps = sorted(column * PITCH_X for column in COLUMNS[inner])
@@ -301,13 +301,13 @@ def draw_band(drawing, plan, tabs, bank, direction, edge, left, right):
         drawing.rect("met4", x - STRAP, far * PITCH_Y - direction * (UNIT // 2),
                      x + STRAP, direction * (edge + d))
 
-    # Inner bus, reached by its straps on met4
+    # Reach the inner bus with its straps on met4
     box("met4", left, right, *BAND["inner_bus"])
     for column in COLUMNS[inner]:
         strap(column, BAND["inner_bus"][1])
 
-    # Outer bus, reached by straps that pass under the inner bus on met2 between
-    # grounded met1, met2 and met3 (shielded crossing)
+    # Reach the outer bus with straps that pass under the inner bus on met2,
+    # between grounded met1, met2 and met3 (shielded crossing)
     box("met4", left, right, *BAND["outer_bus"])
     for column in COLUMNS[outer]:
         strap(column, BAND["dip_island"][1])
@@ -329,7 +329,7 @@ def draw_band(drawing, plan, tabs, bank, direction, edge, left, right):
     for x, d1, d2 in islands:
         box("met3", x - 250, x + 250, d1, d2)
 
-    # Bottom-plate buses on met3 beyond the shield, each reached by its tracks
+    # Bring the bottom plates out on met3 buses beyond the shield
     names = [f"{kind}_{bank}_{side}" for side in "pn" for kind in ("cs", "cf")]
     for index, name in enumerate(names):
         d1 = BAND["bottom_bus"] + index * (BOTTOM_BUS + BOTTOM_BUS_SPACE)
@@ -346,7 +346,7 @@ def draw_band(drawing, plan, tabs, bank, direction, edge, left, right):
                          x + TRACK, direction * (edge + (d1 + d2) // 2 + TRACK))
             cut("via2", x, (d1 + d2) // 2)
 
-    # Ports at the ends of the buses
+    # Put the ports at the ends of the buses
     ports[inner] = ("met4", (left, left + 1000), BAND["inner_bus"])
     ports[outer] = ("met4", (right - 1000, right), BAND["outer_bus"])
     ports[f"vss_{bank}"] = ("met4", (left, right), BAND["ground_3"])
