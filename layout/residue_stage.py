@@ -372,6 +372,8 @@ def load_ota():
     spec = importlib.util.spec_from_file_location("ota", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
+    if not hasattr(module, "draw_ota"):
+        raise SystemExit("layout: layout/ota.py has no draw_ota(layout)")
     return module.draw_ota
 
 
