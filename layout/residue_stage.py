@@ -130,9 +130,9 @@ CS_COUNTS = {
     "top_b_n": (2, 8, 3),
 }
 
-# Distances outward from the ring's outer capm edge, in each band. The buses keep
-# 0.6 um from their shields, because at 0.3 um the sidewall alone gave each top
-# plate 15 fF more.
+# Distances outward from the ring's outer capm edge, in each band. The top-plate
+# buses are 0.6 um wide and keep 0.6 um from their shields, which took 4 fF off
+# each top plate's extracted capacitance against 1 um buses at 0.3 um.
 BAND = {
     "strip_via": (300, 500),
     "dip_island": (1400, 1900),
