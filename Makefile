@@ -4,6 +4,7 @@ CONFIG := signoff/neeradix.toml
 CROSSINGS := crossings/neeradix-crossings.toml
 CROSSING_CORNERS := slow,slow_1v89,fast_1v71,slow_passives_low,fast_passives_high
 SIGNOFF_CORES ?= 8
+PYTHON_EXE ?= /opt/eda/bin/python3
 RTL := $(sort $(wildcard rtl/*.sv))
 LOGIC := build/logic/neeradix_cosim.vvp
 PATTERN := build/logic/settling_pattern.vvp
@@ -65,8 +66,8 @@ pex: layout
 	signoff extract $(STAGE) residue_stage
 	rm -rf build/pex
 	status=0; \
-	signoff sim $(STAGE) stage_settling --corner $(PEX_CORNERS) --out build/pex/extracted || status=1; \
-	signoff sim $(STAGE) stage_settling --corner $(PEX_CORNERS) --schematic --out build/pex/schematic || status=1; \
+	signoff sim $(STAGE) stage --corner $(PEX_CORNERS) --out build/pex/extracted || status=1; \
+	signoff sim $(STAGE) stage --corner $(PEX_CORNERS) --schematic --out build/pex/schematic || status=1; \
 	for netlist in extracted schematic; do \
 		awk -F, 'NR > 1 && $$1 == "settling" {print $$2 "," $$3}' build/pex/$$netlist/spec/values.csv > build/pex/$$netlist.txt || status=1; \
 		sort -o build/pex/$$netlist.txt build/pex/$$netlist.txt; \
