@@ -8,28 +8,32 @@ xin_n ibias pd_b vbn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 p
 xin_p ibias pd vbn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Input diode
-* 10 uA at the tail and sink density of 4 uA/um
-xdiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* The NMOS unit finger, 4/1 at 10 uA. Every NMOS mirror here and in the OTA is
+* built of it, so that the ratios hold in every model bin and corner.
+xdiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PMOS source bias
-* 30 uA slews the 2 pF of source gates within the 200 ns wake-up budget
-xp_sink vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=2 ad=2.17 as=2.17 pd=15.58 ps=15.58
-xp_diode vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=42.86 l=1 nf=5 ad=12.4 as=12.4 pd=86.3 ps=86.3
+* 60 uA slews the 3.5 pF of source gates within the 200 ns wake-up budget.
+* The diode is four PMOS unit fingers (30/1 at 15 uA), the OTA's sources ten.
+xp_sink vbp vbn vss vss sky130_fd_pr__nfet_01v8 l=1 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xp_diode vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=120 nf=4 ad=17.4 as=26.1 pd=121.2 ps=181.7
 
 * NMOS cascode bias
-* 10 uA from its own small PMOS mirror, so that vbnc starts with vbn rather than after vbp
-xnc_sink nc_gate vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xnc_diode nc_gate nc_gate vdda vdda sky130_fd_pr__pfet_01v8 w=14.29 l=1 ad=4.14 as=4.14 pd=29.16 ps=29.16
-xnc_source vbnc nc_gate vdda vdda sky130_fd_pr__pfet_01v8 w=14.29 l=1 ad=4.14 as=4.14 pd=29.16 ps=29.16
-* top device at the cascode density, bottom device in triode sets the sink vds near 0.3 V
-xnc_top vbnc vbnc nc_mid vss sky130_fd_pr__nfet_01v8 w=6.25 l=1 ad=1.81 as=1.81 pd=13.08 ps=13.08
-xnc_bottom nc_mid vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1.2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* 20 uA from its own PMOS mirror, so that vbnc starts with vbn rather than after vbp
+xnc_sink nc_gate vbn vss vss sky130_fd_pr__nfet_01v8 l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xnc_diode nc_gate nc_gate vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xnc_source vbnc nc_gate vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* top device is two cascode fingers at their current, bottom device in triode
+* sets the sink vds near 0.3 V
+xnc_top vbnc vbnc nc_mid vss sky130_fd_pr__nfet_01v8 l=1 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xnc_bottom nc_mid vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=1.2 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * PMOS cascode bias
-* 10 uA, top device at the cascode density, bottom device in triode sets the source vsd near 0.2 V
-xpc_sink vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xpc_top vbpc vbpc pc_mid vdda sky130_fd_pr__pfet_01v8 w=18.18 l=0.5 ad=5.27 as=5.27 pd=36.94 ps=36.94
-xpc_bottom pc_mid vbpc vdda vdda sky130_fd_pr__pfet_01v8 w=1.8 l=0.8 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* 10 uA, top device is one cascode finger at its current, bottom device in
+* triode sets the source vsd near 0.24 V
+xpc_sink vbpc vbn vss vss sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpc_top vbpc vbpc pc_mid vdda sky130_fd_pr__pfet_01v8 l=0.5 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpc_bottom pc_mid vbpc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Power-down clamps
 * every line to its rail, small because they carry no current

@@ -2,38 +2,38 @@
 .subckt ota inp inn outp outn vcm vbn vbnc vbp vbpc cm1 cm1_b cm2 cm2_b cmfb_reset cmfb_reset_b pd pd_b vdda vss
 
 * Tail and input pair
-* 120 uA, twelve times the bias diode, for 40 V/us of slew on each output
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* 120 uA, twelve NMOS unit fingers, for 40 V/us of slew on each output
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 l=1 w=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 * weak inversion for gm, and the area keeps the pair's offset sigma near 0.8 mV
-xinp fold_n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=8 ad=27.8 as=27.8 pd=192.6 ps=192.6
-xinn fold_p inn tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=8 ad=27.8 as=27.8 pd=192.6 ps=192.6
+xinp fold_n inp tail vss sky130_fd_pr__nfet_01v8_lvt l=1 w=96 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7
+xinn fold_p inn tail vss sky130_fd_pr__nfet_01v8_lvt l=1 w=96 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.7
 
 * PMOS current sources
-* About 122 uA each, so that the cascode branch keeps 60 uA when the tail is fully
-* steered. The low density leaves the cascode saturated at 1.23 V out when fast
-* and hot on 1.71 V. The width is 3% above the mirror ratio, so that the sinks
-* need vbn at the typical corner and the output common mode sits at vcm.
-xsrc_p fold_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=184 l=1 nf=20 ad=53.4 as=53.4 pd=368.6 ps=368.6
-xsrc_n fold_n vbp vdda vdda sky130_fd_pr__pfet_01v8 w=184 l=1 nf=20 ad=53.4 as=53.4 pd=368.6 ps=368.6
+* 150 uA each, ten PMOS unit fingers at 15 uA. A fully steered pair leaves
+* 30 uA, a quarter of the tail, in the starved cascode, so that mismatch and
+* corners never cut it off. The low density leaves room for the cascode at
+* 1.23 V out when fast and hot on 1.71 V.
+xsrc_p fold_p vbp vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=300 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.5
+xsrc_n fold_n vbp vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=300 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.5
 
 * PMOS cascodes
-* short L keeps the folding-node pole high, width keeps vdsat near 0.12 V for the 1.23 V output
-xpcas_p outp vbpc fold_p vdda sky130_fd_pr__pfet_01v8 w=118.2 l=0.5 nf=12 ad=34.3 as=34.3 pd=237 ps=237
-xpcas_n outn vbpc fold_n vdda sky130_fd_pr__pfet_01v8 w=118.2 l=0.5 nf=12 ad=34.3 as=34.3 pd=237 ps=237
+* short L keeps the folding-node pole high, 10 uA a finger as in the bias device
+xpcas_p outp vbpc fold_p vdda sky130_fd_pr__pfet_01v8 l=0.5 w=144 nf=9 ad=23.2 as=23.2 pd=162.9 ps=162.9
+xpcas_n outn vbpc fold_n vdda sky130_fd_pr__pfet_01v8 l=0.5 w=144 nf=9 ad=23.2 as=23.2 pd=162.9 ps=162.9
 
 * NMOS cascodes
-* low vdsat for the 0.57 V output swing
-xncas_p outp vbnc sink_p vss sky130_fd_pr__nfet_01v8 w=40.6 l=1 nf=7 ad=11.8 as=11.8 pd=81.78 ps=81.78
-xncas_n outn vbnc sink_n vss sky130_fd_pr__nfet_01v8 w=40.6 l=1 nf=7 ad=11.8 as=11.8 pd=81.78 ps=81.78
+* wide for the 0.57 V output, 10 uA a finger as in the bias device
+xncas_p outp vbnc sink_p vss sky130_fd_pr__nfet_01v8 l=1 w=90 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xncas_n outn vbnc sink_n vss sky130_fd_pr__nfet_01v8 l=1 w=90 nf=9 ad=14.5 as=14.5 pd=102.9 ps=102.9
 
 * Current sinks under common-mode control
-* 65 uA each at the diode's density. L = 1 keeps the gate capacitance on the CMFB
-* node small against the sense capacitors.
-xsink_p sink_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=16.25 l=1 nf=3 ad=4.71 as=4.71 pd=33.08 ps=33.08
-xsink_n sink_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=16.25 l=1 nf=3 ad=4.71 as=4.71 pd=33.08 ps=33.08
+* 90 uA each, nine NMOS unit fingers, which balance the sources less half the
+* tail with the CMFB node at vbn, so the output common mode sits at vcm.
+xsink_p sink_p cmfb vss vss sky130_fd_pr__nfet_01v8 l=1 w=36 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
+xsink_n sink_n cmfb vss vss sky130_fd_pr__nfet_01v8 l=1 w=36 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
 
 * CMFB sense capacitors
-* four units, 84 fF a side, about half of the CMFB node capacitance
+* four units, 84 fF a side, about a third of the CMFB node capacitance
 xsense_p1 outp cmfb sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 xsense_p2 outp cmfb sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 xsense_p3 outp cmfb sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
