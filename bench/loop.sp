@@ -213,25 +213,27 @@ foreach hold 1 0
   end
 end
 
-* OTA gain at the ends of the output swing, amplify configuration
-alterparam hold=0
+* OTA gain at the ends of the output swing, hold and amplify
 alterparam share=0
 alterparam vdm=1
-foreach swing 0.33 -0.33
-  echo "gain with the outputs moved by $swing V from 0.9 V on each side"
-  alterparam offset=$swing
-  reset
-  op
-  let output_diff = v(outp_ota) - v(outn_ota)
-  if abs(output_diff - 2*$swing) > 0.01
-    echo "loop bench stopped, outputs did not reach the swing: $&output_diff V"
-    quit 1
+foreach hold 1 0
+  alterparam hold=$hold
+  foreach swing 0.33 -0.33
+    echo "gain with hold=$hold and the outputs moved by $swing V from 0.9 V on each side"
+    alterparam offset=$swing
+    reset
+    op
+    let output_diff = v(outp_ota) - v(outn_ota)
+    if abs(output_diff - 2*$swing) > 0.01
+      echo "loop bench stopped, outputs did not reach the swing: $&output_diff V"
+      quit 1
+    end
+    echo "swing_output_v = $&output_diff"
+    ac dec 10 1k 10k
+    let gain = (v(outp_ota) - v(outn_ota))/(v(sumn) - v(sump))
+    let gain_db = db(gain[0])
+    echo "dc_gain_db = $&gain_db"
   end
-  echo "swing_output_v = $&output_diff"
-  ac dec 10 1k 10k
-  let gain = (v(outp_ota) - v(outn_ota))/(v(sumn) - v(sump))
-  let gain_db = db(gain[0])
-  echo "dc_gain_db = $&gain_db"
 end
 .endc
 .end
