@@ -62,6 +62,58 @@ OTA and bias mirror
      - A middle phase in the clock generator opens top_sum after the sampling
        top plates and before any bottom-plate switch.
 
+Sampling switches and residue stage
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The six calibrated codes lay on a line 0.4% steeper than ideal at tt,
+       and the whole converter missed 3 LSB at tt 85 °C and at ff 85 °C with
+       1.71 V and 1.8 V (4.13 LSB worst). The held output was 1.0% above the
+       input at tt and 1.66% at ff, 85 °C, 1.71 V.
+     - The 20 µm top-plate switches to vcm opened on fast gate edges, the
+       PMOS gate leading, and kicked vcm by 21 mV through its 50 Ω. Their
+       channel charge split between vcm and the floating top plate in a ratio
+       set by the bottom plates' transmission gates, whose resistance follows
+       the input level, so 3.2 mV of differential charge was left on the top
+       plates at a 0.2988 V input. Calibration normalises the weights to full
+       scale and can't see the sampled input's gain.
+     - Top-plate switches of 4/4 µm. The settling bench holds the gain to
+       0.9995 to 1.0006 at the three corners and at ff, 85 °C, 1.71 V (row
+       ``hold_gain``), and the converter at that crossing is a row of its own.
+   * - The stage bench with straight-ramp gate lines showed a hold gain of
+       0.99984 where the whole converter had 1.0100.
+     - Its 0.4 ns ramps were simultaneous and slower than the clock
+       generator's edges, where the PMOS gate leads.
+     - The hold gain is judged on the settling bench, which runs the clock
+       generator. The stage bench judges settling, radix, DAC step and
+       offsets.
+   * - The settling measure read 68.7 ns for an exponential that settles to
+       0.1% in 72.5 ns, and folded a slow tail into the final value.
+     - It took the final value 2 ns before the strobe.
+     - The settled value is taken 1 ns before the next rising edge, and the
+       band is judged up to the strobe. A test holds that exponential and a
+       slow tail to their known answers.
+   * - With the settled value at the end of the cycle, every step read 86 to
+       108 ns.
+     - The comparator's kick at the strobe, 7 mV on a 0.3 V step, counted as
+       unsettled.
+     - Only the waveform up to the strobe counts. The residue's error against
+       its ideal value at the next edge is printed beside it.
+   * - Bank A's residue offset read 1.93 times the hold offset, up to 17.5 mV
+       at 3σ.
+     - The offset taken at sampling is an input-referred offset, which moves
+       every decision threshold together.
+     - The stage bench prints it as the input offset, held to the 20 mV
+       between Vr and full scale. Each bank's own offset is taken where it
+       amplifies a residue that it sampled, which needed a fifth cycle for
+       bank A.
+
 Comparator and clock generator
 ------------------------------
 
