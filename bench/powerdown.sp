@@ -16,14 +16,15 @@ vsrc_vinp vinp_source 0 1.2
 vsrc_vinn vinn_source 0 0.6
 
 * Clock
-* The last pulse starts at 6.85 us, so clk stops low in the cycle in which pd rises again.
-vsrc_clk clk_source 0 pulse(0 {vddd} 20n 1n 1n 82.33n 166.67n 42)
+* The last pulse starts at 4.353 us, so clk stops low in the cycle in which pd rises again.
+vsrc_clk clk_source 0 pulse(0 {vddd} 20n 1n 1n 82.33n 166.67n 27)
 
 * Reset, power-down, release, power-down
 vsrc_rst_n rst_n 0 pwl(0 0 270n 0 271n {vddd})
-vsrc_pd pd 0 pwl(0 0 300n 0 301n {vddd} 3.7u {vddd} 3.701u 0 6.95u 0 6.951u {vddd})
+* The macro runs for six cycles between the two power-downs.
+vsrc_pd pd 0 pwl(0 0 300n 0 301n {vddd} 3.4u {vddd} 3.401u 0 4.45u 0 4.451u {vddd})
 
-.tran 5n 10u
+.tran 5n 7.5u
 .control
 save i(vvdda) i(vam_vrefp) i(vam_vrefn) i(vam_vcm) i(vam_ibias) v(pd_request)
 run
@@ -35,12 +36,12 @@ meas tran running_vrefp avg i(vam_vrefp) from=2.3u to=3.3u
 meas tran running_vrefn avg i(vam_vrefn) from=2.3u to=3.3u
 meas tran running_vcm avg i(vam_vcm) from=2.3u to=3.3u
 meas tran running_ibias avg i(vam_ibias) from=2.3u to=3.3u
-meas tran stopped_vdda avg into_vdda from=8.95u to=9.95u
-meas tran stopped_vrefp avg i(vam_vrefp) from=8.95u to=9.95u
-meas tran stopped_vrefn avg i(vam_vrefn) from=8.95u to=9.95u
-meas tran stopped_vcm avg i(vam_vcm) from=8.95u to=9.95u
-meas tran stopped_ibias avg i(vam_ibias) from=8.95u to=9.95u
-meas tran request_after_stop find v(pd_request) at=7.3u
+meas tran stopped_vdda avg into_vdda from=6.45u to=7.45u
+meas tran stopped_vrefp avg i(vam_vrefp) from=6.45u to=7.45u
+meas tran stopped_vrefn avg i(vam_vrefn) from=6.45u to=7.45u
+meas tran stopped_vcm avg i(vam_vcm) from=6.45u to=7.45u
+meas tran stopped_ibias avg i(vam_ibias) from=6.45u to=7.45u
+meas tran request_after_stop find v(pd_request) at=4.8u
 
 * Report in microamperes
 let running = 1e6*(abs(running_vdda) + abs(running_vrefp) + abs(running_vrefn) + abs(running_vcm) + abs(running_ibias))
