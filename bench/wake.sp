@@ -12,12 +12,13 @@ neeradix wake-up from power-down
 .include ../circuits/bias_mirror.sp
 .include wake_pattern.spice
 
-* CMFB capacitor start: 0 V, vdda, or top plates at vdda and bottoms at 0 V
+* CMFB capacitor start: 0 V, vdda, or top plates at vdda and bottoms at 0 V.
+* The nodes carry the names of the drawn stage's extraction.
 .param start=0
 .param top_start={start > 0 ? vdd : 0}
 .param bottom_start={start == 1 ? vdd : 0}
-.ic v(xstage.xota.top_p)={top_start} v(xstage.xota.top_n)={top_start}
-+ v(xstage.xota.bottom_p)={bottom_start} v(xstage.xota.bottom_n)={bottom_start} v(xstage.xota.cmfb)={bottom_start}
+.ic v(xstage.xota_top_p)={top_start} v(xstage.xota_top_n)={top_start}
++ v(xstage.xota_bottom_p)={bottom_start} v(xstage.xota_bottom_n)={bottom_start} v(xstage.xota_cmfb)={bottom_start}
 
 * Supplies and references through 50 ohm
 vvdda vdda 0 {vdd}
