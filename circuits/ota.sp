@@ -90,13 +90,4 @@ xzp_c cmfb cmfb_reset_b vbn vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 
 xoff_c cmfb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff_fp fold_p pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff_fn fold_n pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Wire loads
-cw_outp outp vss 15f
-cw_outn outn vss 15f
-cw_fold_p fold_p vss 5f
-cw_fold_n fold_n vss 5f
-cw_cmfb cmfb vss 5f
-cw_inp inp vss 5f
-cw_inn inn vss 5f
 .ends ota
