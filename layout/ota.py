@@ -151,7 +151,8 @@ class Row:
 
     strips holds the net of each source or drain strip and gates the net of
     each gate. A gate of None is a dummy: it is tied to the strip outside it,
-    whose net must equal the strip inside it. The gates of a net join a poly
+    whose net must equal the strip inside it. A gate of "poly" at an end is a
+    dummy line over the field, with None for the strip outside it. The gates of a net join a poly
     bar on the side that bars names, and the strips of a net rise on met1 to a
     met2 bus, buses naming its side and its place counted from the row.
     """
@@ -168,15 +169,17 @@ class Row:
         self.strip_x = [x + i * self.pitch + strip // 2 for i in range(len(strips))]
         self.gate_x = [x + strip + i * self.pitch for i in range(len(gates))]
 
-        # Diffusion and implants
-        d.rect("diff", x, y, self.right, self.top)
+        # Diffusion and implants, which stop short of poly dummies
+        x1 = x + (self.pitch if gates[0] == "poly" else 0)
+        x2 = self.right - (self.pitch if gates[-1] == "poly" else 0)
+        d.rect("diff", x1, y, x2, self.top)
         implant = "nsdm" if kind == "n" else "psdm"
-        d.rect(implant, x - IMPLANT, y - IMPLANT, self.right + IMPLANT, self.top + IMPLANT)
+        d.rect(implant, x1 - IMPLANT, y - IMPLANT, x2 + IMPLANT, self.top + IMPLANT)
         if kind == "p":
-            d.rect("nwell", x - WELL, y - WELL, self.right + WELL, self.top + WELL)
+            d.rect("nwell", x1 - WELL, y - WELL, x2 + WELL, self.top + WELL)
 
         # Contacts up to met1 on every strip
-        for sx in self.strip_x:
+        for sx in [sx for sx, net in zip(self.strip_x, strips) if net is not None]:
             d.rect("li", sx - 85, y - 100, sx + 85, self.top + 100)
             d.cuts("licon", sx - 85, y + 60, sx + 85, self.top - 60)
             d.cuts("mcon", sx - 85, y + 60, sx + 85, self.top - 60)
@@ -193,6 +196,10 @@ class Row:
         # Gates, each to its bar
         for i, (gx, net) in enumerate(zip(self.gate_x, gates)):
             low, high = y - ENDCAP, self.top + ENDCAP
+            if net == "poly":
+                shift = -100 if i == 0 else 100
+                d.rect("poly", gx + shift, low, gx + length + shift, high)
+                continue
             if net is None:
                 bar = level(dummy_side)
             elif net in self.bars:
@@ -327,10 +334,10 @@ def paired(nets, rail):
 
 def cascode(source, drain, fingers):
     """Strips of a cascode row that starts on its source and ends on its drain."""
-    strips = [source]
+    strips = [None]
     for i in range(fingers + 1):
         strips.append(source if i % 2 == 0 else drain)
-    return strips + [drain]
+    return strips + [None]
 
 
 def sink_strips():
@@ -366,9 +373,10 @@ class Core:
         self.sources = Row(d, x0, top - extent.top, **spec)
 
         # Place the PMOS cascodes under them, one row a side, mirrored, with
-        # dummies tied to the end strips
+        # poly dummies at the ends, which load neither the outputs nor the
+        # folding nodes
         strips = cascode("fold_p", "outp", 9)
-        gates = [None] + ["vbpc"] * 9 + [None]
+        gates = ["poly"] + ["vbpc"] * 9 + ["poly"]
         spec = dict(width=16000, length=500, gates=gates, kind="p", bars={"vbpc": "bottom"},
                     dummy_side="top")
         extent = row_extent(strips=strips, buses={"fold_p": ("top", 0), "outp": ("bottom", 0)}, **spec)
@@ -376,7 +384,7 @@ class Core:
         length = len(gates) * 790 + STRIP
         self.pcas_p = Row(d, -4000 - length, y, strips=strips,
                           buses={"fold_p": ("top", 0), "outp": ("bottom", 0)}, **spec)
-        strips = [{"fold_p": "fold_n", "outp": "outn"}[s] for s in reversed(strips)]
+        strips = [{"fold_p": "fold_n", "outp": "outn", None: None}[s] for s in reversed(strips)]
         self.pcas_n = Row(d, 4000, y, strips=strips,
                           buses={"fold_n": ("top", 0), "outn": ("bottom", 0)}, **spec)
         self.pmos_bottom = y + extent.bottom
@@ -404,17 +412,17 @@ class Core:
         x0 = -(len(gates) * P1 + STRIP) // 2
         self.tail = Row(d, x0, self.pair.buses["tail"].top - bus.top, **spec)
 
-        # Place the NMOS cascodes beside the pair, mirrored, with dummies tied
-        # to the end strips
+        # Place the NMOS cascodes beside the pair, mirrored, with poly dummies
+        # at the ends
         strips = cascode("sink_p", "outp", 9)
-        gates = [None] + ["vbnc"] * 9 + [None]
+        gates = ["poly"] + ["vbnc"] * 9 + ["poly"]
         spec = dict(width=10000, length=1000, gates=gates, kind="n", bars={"vbnc": "top"})
         extent = row_extent(strips=strips, buses={"outp": ("top", 0), "sink_p": ("bottom", 0)}, **spec)
         y = self.nmos_top - extent.top
         length = len(gates) * P1 + STRIP
         self.ncas_p = Row(d, self.pair.x - 2500 - length, y, strips=strips,
                           buses={"outp": ("top", 0), "sink_p": ("bottom", 0)}, **spec)
-        strips = [{"sink_p": "sink_n", "outp": "outn"}[s] for s in reversed(strips)]
+        strips = [{"sink_p": "sink_n", "outp": "outn", None: None}[s] for s in reversed(strips)]
         self.ncas_n = Row(d, self.pair.right + 2500, y, strips=strips,
                           buses={"outn": ("top", 0), "sink_n": ("bottom", 0)}, **spec)
 
