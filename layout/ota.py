@@ -21,7 +21,7 @@ LAYERS = {
 LABEL_PURPOSE = 5
 PIN_PURPOSE = 16
 
-# Cut size, spacing and the enclosure that each cut's pad gets, in nm
+# Cut size and spacing in nm
 CUTS = {
     "licon": (170, 170),
     "mcon": (170, 190),
@@ -44,7 +44,6 @@ BUS_PITCH = 800
 IMPLANT = 130      # select implant past the diffusion
 LVT = 180          # lvtn past the gate
 WELL = 180         # nwell past p diffusion and n tap
-WELL_GAP = 340     # nwell to n diffusion
 TAP = 290          # tap strip width
 
 # MIM unit, 3.1 x 3.1 um of capm on a metal3 plate that encloses it by 0.14 um
@@ -152,9 +151,10 @@ class Row:
     strips holds the net of each source or drain strip and gates the net of
     each gate. A gate of None is a dummy: it is tied to the strip outside it,
     whose net must equal the strip inside it. A gate of "poly" at an end is a
-    dummy line over the field, with None for the strip outside it. The gates of a net join a poly
-    bar on the side that bars names, and the strips of a net rise on met1 to a
-    met2 bus, buses naming its side and its place counted from the row.
+    dummy line over the field, with None for the strip outside it. The gates
+    of a net join a poly bar on the side that bars names, and the strips of a
+    net rise on met1 to a met2 bus, buses naming its side and its place
+    counted from the row.
     """
 
     def __init__(self, drawing, x, y, width, length, strips, gates, kind, bars, buses,
