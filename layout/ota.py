@@ -452,7 +452,7 @@ class Core:
     def route(self):
         d = self.d
 
-        def top(box):
+        def middle(box):
             return (box.bottom + box.top) // 2
 
         def riser(net, x, y1, y2):
@@ -463,25 +463,25 @@ class Core:
 
         # Join the folding nodes
         s, pair = self.sources, self.pair
-        riser("fold_p", -8500, top(self.pcas_p.buses["fold_p"]), top(s.buses["fold_p"]))
-        riser("fold_n", 8500, top(self.pcas_n.buses["fold_n"]), top(s.buses["fold_n"]))
-        riser("fold_p", -700, top(pair.buses["fold_p"]), top(s.buses["fold_p"]))
-        riser("fold_n", 700, top(pair.buses["fold_n"]), top(s.buses["fold_n"]))
+        riser("fold_p", -8500, middle(self.pcas_p.buses["fold_p"]), middle(s.buses["fold_p"]))
+        riser("fold_n", 8500, middle(self.pcas_n.buses["fold_n"]), middle(s.buses["fold_n"]))
+        riser("fold_p", -700, middle(pair.buses["fold_p"]), middle(s.buses["fold_p"]))
+        riser("fold_n", 700, middle(pair.buses["fold_n"]), middle(s.buses["fold_n"]))
         for row, net, sign in ((self.clamp_p, "fold_p", -1), (self.clamp_n, "fold_n", 1)):
             bus = row.buses[net]
             x = (bus.left + bus.right) // 2
-            riser(net, x, top(bus), top(s.buses[net]))
-            d.hwire("met2", min(x, s.buses[net].left), max(x, s.buses[net].right), top(s.buses[net]), BUS)
+            riser(net, x, middle(bus), middle(s.buses[net]))
+            d.hwire("met2", min(x, s.buses[net].left), max(x, s.buses[net].right), middle(s.buses[net]), BUS)
 
         # Join the outputs and the sink nodes
-        riser("outp", -10200, top(self.ncas_p.buses["outp"]), top(self.pcas_p.buses["outp"]))
-        riser("outn", 10200, top(self.ncas_n.buses["outn"]), top(self.pcas_n.buses["outn"]))
-        riser("sink_p", -12400, top(self.sinks.buses["sink_p"]), top(self.ncas_p.buses["sink_p"]))
-        riser("sink_n", 12400, top(self.sinks.buses["sink_n"]), top(self.ncas_n.buses["sink_n"]))
+        riser("outp", -10200, middle(self.ncas_p.buses["outp"]), middle(self.pcas_p.buses["outp"]))
+        riser("outn", 10200, middle(self.ncas_n.buses["outn"]), middle(self.pcas_n.buses["outn"]))
+        riser("sink_p", -12400, middle(self.sinks.buses["sink_p"]), middle(self.ncas_p.buses["sink_p"]))
+        riser("sink_n", 12400, middle(self.sinks.buses["sink_n"]), middle(self.ncas_n.buses["sink_n"]))
 
         # Join the tail's ground to the sinks' ground
         for x in (-3000, 3000):
-            riser("vss", x, top(self.tail.buses["vss"]), top(self.sinks.buses["vss"]))
+            riser("vss", x, middle(self.tail.buses["vss"]), middle(self.sinks.buses["vss"]))
 
         # Bring the bias gates out to the sides
         def jog(net, row, gate, x):
@@ -506,7 +506,7 @@ class Core:
         self.shield_top = self.ends[-1][2] + 1500
         for x in (-6550, -8750):
             d.vwire("met3", x, self.sinks.buses["vss"].bottom - 2000, self.shield_top, 300)
-            d.via(x, top(self.sinks.buses["vss"]), "met2", "met3")
+            d.via(x, middle(self.sinks.buses["vss"]), "met2", "met3")
 
         # Bring the clamp gates out at the sides
         for row, sign in ((self.clamp_p, -1), (self.clamp_n, 1)):
@@ -530,7 +530,7 @@ class Core:
         d.rect("nwell", self.nring.left - WELL, self.nring.bottom - WELL,
                self.nring.right + WELL, self.nring.top + WELL)
         ring(d, self.nring, "n")
-        y = top(s.buses["vdda"])
+        y = middle(s.buses["vdda"])
         d.hwire("met2", self.nring.left, self.nring.right, y, BUS)
         sides = {-1: self.nring.left + TAP // 2, 1: self.nring.right - TAP // 2}
         for x in sides.values():
@@ -538,8 +538,8 @@ class Core:
         for row, sign in ((self.clamp_p, -1), (self.clamp_n, 1)):
             bus = row.buses["vdda"]
             x = sides[sign]
-            d.hwire("met2", min(x - 200, bus.left), max(x + 200, bus.right), top(bus), BUS)
-            d.rect("via", x - 75, top(bus) - 75, x + 75, top(bus) + 75)
+            d.hwire("met2", min(x - 200, bus.left), max(x + 200, bus.right), middle(bus), BUS)
+            d.rect("via", x - 75, middle(bus) - 75, x + 75, middle(bus) + 75)
 
         # Enclose the NMOS in a vss guard ring, which also parts it from the PMOS
         self.pring = db.Box(-26000, self.sinks.buses["vss"].bottom - 1000, 26000, self.nring.bottom - 600)
@@ -547,10 +547,10 @@ class Core:
         vss = self.sinks.buses["vss"]
         for x in (-11500, 11500):
             d.rect("met2", x - 400, self.pring.bottom, x + 400, vss.top)
-            d.hwire("met2", min(x, vss.left), max(x, vss.right), top(vss), BUS)
+            d.hwire("met2", min(x, vss.left), max(x, vss.right), middle(vss), BUS)
             d.cuts("via", x - 300, self.pring.bottom + 60, x + 300, self.pring.bottom + TAP - 60)
-        self.ends.append(("outp", -10200, top(self.ncas_p.buses["outp"])))
-        self.ends.append(("outn", 10200, top(self.ncas_n.buses["outn"])))
+        self.ends.append(("outp", -10200, middle(self.ncas_p.buses["outp"])))
+        self.ends.append(("outn", 10200, middle(self.ncas_n.buses["outn"])))
         y = self.nring.bottom + 2000
         d.via(self.nring.left + TAP // 2, y, "met1", "met2")
         d.hwire("met2", -19600, self.nring.left + TAP // 2, y, 400)
