@@ -60,8 +60,9 @@ PEX_CORNERS ?= tt,slow,fast
 layout:
 	$(PYTHON_EXE) layout/residue_stage.py build/layout/residue_stage.gds
 
-# Settling of the extracted stage beside its schematic. Both runs go ahead
-# before the exit status is taken, so that both figures are printed.
+# Settling of the extracted stage beside its schematic, worst step at each
+# corner. Both runs go ahead before the exit status is taken, so that both
+# figures are printed.
 pex: layout
 	signoff extract $(STAGE) residue_stage
 	rm -rf build/pex
@@ -69,12 +70,12 @@ pex: layout
 	signoff sim $(STAGE) stage --corner $(PEX_CORNERS) --out build/pex/extracted || status=1; \
 	signoff sim $(STAGE) stage --corner $(PEX_CORNERS) --schematic --out build/pex/schematic || status=1; \
 	for netlist in extracted schematic; do \
-		awk -F, 'NR > 1 && $$1 == "settling" {print $$2 "," $$3}' build/pex/$$netlist/spec/values.csv > build/pex/$$netlist.txt || status=1; \
-		sort -o build/pex/$$netlist.txt build/pex/$$netlist.txt; \
+		awk -F, '$$1 == "settling" && (!($$2 in worst) || $$3 > worst[$$2]) {worst[$$2] = $$3} END {for (corner in worst) print corner "," worst[corner]}' \
+			build/pex/$$netlist/spec/values.csv | sort > build/pex/$$netlist.txt || status=1; \
 		test -s build/pex/$$netlist.txt || status=1; \
 	done; \
 	join -t, -a1 -a2 -e missing -o 0,1.2,2.2 build/pex/extracted.txt build/pex/schematic.txt > build/pex/settling.txt; \
-	echo "settle_ns by corner (extracted, schematic):"; \
+	echo "worst settle_ns by corner: extracted, schematic"; \
 	tr , ' ' < build/pex/settling.txt; \
 	if grep -q missing build/pex/settling.txt; then status=1; fi; \
 	exit $$status
