@@ -25,34 +25,28 @@ xgate_n1 clock_b clk gate_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.243
 xgate_n2 gate_mid pd_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xgate_p1 clock_b clk vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xgate_p2 clock_b pd_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xclock_n clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xclock_p clock clock_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xclock_n clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xclock_p clock clock_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* Delay line
-* Taps: delay4 opens the main phase, delay7 to delay10 is the latch window,
-* delay12 ends the gap.
-xdelay1 clock delay1 vdda vss clock_generator_delay
-xdelay2 delay1 delay2 vdda vss clock_generator_delay
-xdelay3 delay2 delay3 vdda vss clock_generator_delay
-xdelay4 delay3 delay4 vdda vss clock_generator_delay
-xdelay5 delay4 delay5 vdda vss clock_generator_delay
-xdelay6 delay5 delay6 vdda vss clock_generator_delay
-xdelay7 delay6 delay7 vdda vss clock_generator_delay
-xdelay8 delay7 delay8 vdda vss clock_generator_delay
-xdelay9 delay8 delay9 vdda vss clock_generator_delay
-xdelay10 delay9 delay10 vdda vss clock_generator_delay
-xdelay11 delay10 delay11 vdda vss clock_generator_delay
-xdelay12 delay11 delay12 vdda vss clock_generator_delay
-xclose_n close_b delay12 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xclose_p close_b delay12 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* Delay chain
+* Four stages, each a slow ramp on the rising edge and two gate delays on the
+* falling one, so a clock edge costs the simulator a few events rather than a
+* ripple through a long line. delay1 opens the middle phase, delay2 the main
+* phase, delay3 opens the latch window and delay4 ends the gap.
+xdelay1 clock delay1 vdda vss clock_generator_delay length=1.8 drive=2
+xdelay2 delay1 delay2 vdda vss clock_generator_delay length=0.8 drive=3
+xdelay3 delay2 delay3 vdda vss clock_generator_delay length=3 drive=2
+xdelay4 delay3 delay4 vdda vss clock_generator_delay length=4 drive=2
+xclose_n close_b delay4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xclose_p close_b delay4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Sequence guard
 * running is cleared by pd and set at the end of the first gap after release,
 * so a release while clk is high cannot close stale latched controls.
 xarm_set_n1 arm_set_b clock arm_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xarm_set_n2 arm_mid delay12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xarm_set_n2 arm_mid delay4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xarm_set_p1 arm_set_b clock vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xarm_set_p2 arm_set_b delay12 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xarm_set_p2 arm_set_b delay4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrunning_n1 running arm_set_b running_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrunning_n2 running_mid running_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrunning_p1 running arm_set_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -64,97 +58,80 @@ xrunning_b_p2 running_b running vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0
 
 * Early phase
 * early is low from the clock edge to the end of the gap, and while running is
-* low. Its 2 um driver carries the two top_vcm slices.
-xearly_raw_na early_raw clock early_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xearly_raw_nb early_mid close_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xearly_raw_nc early_raw running_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xearly_raw_pa early_top clock vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xearly_raw_pb early_top close_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xearly_raw_pc early_raw running_b early_top vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xearly_buffer_n early_buffer early_raw vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xearly_buffer_p early_buffer early_raw vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xearly_n early early_buffer vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xearly_p early early_buffer vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* low. One AND-OR-invert gate drives the two top_vcm slices.
+xearly_na early clock early_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xearly_nb early_mid close_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xearly_nc early running_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xearly_pa early_top clock vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xearly_pb early_top close_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xearly_pc early running_b early_top vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Middle phase
-* middle is low from delay2 to the end of the gap. The top_sum lines take it, so
+* middle is low from delay1 to the end of the gap. The top_sum lines take it, so
 * the amplifying bank leaves the summing node after the sampling bank's top
 * plate has opened and before any bottom-plate switch moves: a bottom-plate
 * switch opening onto a connected summing node left up to 18 mV of charge on
 * the OTA input at fast.
-xmiddle_raw_na middle_raw delay2 middle_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmiddle_raw_nb middle_mid close_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmiddle_raw_nc middle_raw running_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmiddle_raw_pa middle_top delay2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmiddle_raw_pb middle_top close_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmiddle_raw_pc middle_raw running_b middle_top vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmiddle_buffer_n middle_buffer middle_raw vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmiddle_buffer_p middle_buffer middle_raw vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmiddle_n middle middle_buffer vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmiddle_p middle middle_buffer vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmiddle_na middle delay1 middle_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmiddle_nb middle_mid close_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmiddle_nc middle running_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmiddle_pa middle_top delay1 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmiddle_pb middle_top close_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmiddle_pc middle running_b middle_top vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Main phase
-* main is low from delay4 to the end of the gap, and while running is low. Its
-* 5 um driver carries thirteen slices.
-xmain_raw_na main_raw delay4 main_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmain_raw_nb main_mid close_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmain_raw_nc main_raw running_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmain_raw_pa main_top delay4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmain_raw_pb main_top close_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmain_raw_pc main_raw running_b main_top vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmain_buffer_n main_buffer main_raw vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmain_buffer_p main_buffer main_raw vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmain_n main main_buffer vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmain_p main main_buffer vdda vdda sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* main is low from delay2 to the end of the gap, and while running is low. The
+* 16 um pull-up stack closes thirteen slices at once at the end of the gap.
+xmain_na main delay2 main_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmain_nb main_mid close_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmain_nc main running_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmain_pa main_top delay2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmain_pb main_top close_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmain_pc main running_b main_top vdda sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Latch enable
-* latch is high from delay7 falling to delay10 falling, inside the gap. Both
-* lines get 2 um drivers, because a slow latch_b closed the loop while the
-* pass gate still drove the held node.
-xlatch_raw_n1 latch_raw delay7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatch_raw_n2 latch_raw delay10 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatch_raw_p1 latch_top delay7 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlatch_raw_p2 latch_raw delay10 latch_top vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlatch_b_n latch_b latch_raw vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlatch_b_p latch_b latch_raw vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* latch is high from delay3 rising to close_b falling, inside the gap. It
+* closes through two gates while the lines close through three, a quarter of a
+* nanosecond later. Both lines get 2 um drivers, because a slow latch_b closed
+* the loop while the pass gate still drove the held node.
+xlatch_b_n1 latch_b delay3 latch_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlatch_b_n2 latch_mid close_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlatch_b_p1 latch_b delay3 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlatch_b_p2 latch_b close_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlatch_n latch latch_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlatch_p latch latch_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Strobe
 * strobe rises after the falling edge of clk and falls with the main phase,
 * after the sampling bank has opened, so that the comparator's reset kick is
-* not sampled. The 1.5 um driver carries the comparator's tail and reset gates.
-xstrobe_raw_n1 strobe_raw delay4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstrobe_raw_n2 strobe_raw running_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstrobe_raw_p1 strobe_top delay4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xstrobe_raw_p2 strobe_raw running_b strobe_top vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xstrobe_buffer_n strobe_buffer strobe_raw vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xstrobe_buffer_p strobe_buffer strobe_raw vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xstrobe_n strobe strobe_buffer vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xstrobe_p strobe strobe_buffer vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* not sampled. One NOR gate drives the comparator's tail and reset gates.
+xstrobe_n1 strobe delay2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstrobe_n2 strobe running_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstrobe_p1 strobe_top delay2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xstrobe_p2 strobe running_b strobe_top vdda sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * CMFB phases
-* cm1 is high from delay8 rising to delay4 falling, cm2 from delay8 falling to
-* delay4 rising, so both change only after the sampling bank has opened. Both
-* wait for running, so power-down entry in the middle of a gap cuts no pulse.
-xcm1_b_n1 cm1_b delay4 cm1_mid1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xcm1_b_n2 cm1_mid1 delay8 cm1_mid2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* cm1 is high from delay3 rising to the falling edge of clk, cm2 from cm1 and
+* delay2 both low to delay2 rising, so both change only after the sampling
+* bank has opened. The 1 um stack of cm2 rises slowly, which keeps about half a
+* nanosecond between cm1 opening and cm2 closing. Both wait for running, so
+* power-down entry in the middle of a gap cuts no pulse.
+xcm1_b_n1 cm1_b clock cm1_mid1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xcm1_b_n2 cm1_mid1 delay3 cm1_mid2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xcm1_b_n3 cm1_mid2 running vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xcm1_b_p1 cm1_b delay4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcm1_b_p2 cm1_b delay8 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcm1_b_p1 cm1_b clock vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcm1_b_p2 cm1_b delay3 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcm1_b_p3 cm1_b running vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcm1_n cm1 cm1_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcm1_p cm1 cm1_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xcm2_b_n1 cm2_b cm2_raw vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcm2_b_p1 cm2_b cm2_raw vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xcm2_n cm2 cm2_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcm2_p cm2 cm2_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xcm2_raw_n1 cm2_raw delay4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcm2_raw_n2 cm2_raw delay8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcm2_raw_n3 cm2_raw running_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcm2_raw_p1 cm2_top1 delay4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xcm2_raw_p2 cm2_top2 delay8 cm2_top1 vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xcm2_raw_p3 cm2_raw running_b cm2_top2 vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcm2_n1 cm2 delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcm2_n2 cm2 cm1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcm2_n3 cm2 running_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcm2_p1 cm2_top1 delay2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcm2_p2 cm2_top2 cm1 cm2_top1 vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcm2_p3 cm2 running_b cm2_top2 vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcm2_b_n cm2_b cm2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcm2_b_p cm2_b cm2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * Control slices
 * Lines on 20 um switches, or on four 8 um ones, take the strong slice.
@@ -187,11 +164,24 @@ cw_strobe strobe vss 10f
 .ends clock_generator
 
 * Delay stage
-.subckt clock_generator_delay in out vdda vss
-* 0.8 um long for about 0.5 ns a stage at typical with slow edges, which
-* also keeps the delay within 20% over the corners
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp out in vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.subckt clock_generator_delay in out vdda vss length=4 drive=1
+
+* Slow fall, fast rise
+* The long device, its gate on vdda, limits the pull-down current, so ramp
+* falls at a steady rate. It sits above the input device, because below it
+* its channel charge on the middle node took the first volt at once.
+xlimit ramp vdda ramp_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull ramp_mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreset ramp in vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Ramp load
+* The gate capacitor keeps the reset device's kick, when the input rises,
+* below 0.2 V above vdda.
+xload vss ramp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Output
+xout_n out ramp vss vss sky130_fd_pr__nfet_01v8 w={0.42*drive} l=0.15 ad={0.1218*drive} as={0.1218*drive} pd={0.84*drive+0.58} ps={0.84*drive+0.58}
+xout_p out ramp vdda vdda sky130_fd_pr__pfet_01v8_hvt w={0.84*drive} l=0.15 ad={0.2436*drive} as={0.2436*drive} pd={1.68*drive+0.58} ps={1.68*drive+0.58}
 .ends clock_generator_delay
 
 * Control slice
