@@ -15,6 +15,11 @@ INPUTS = [-0.55, -0.30, -0.05, 0.07, 0.31, 0.56]
 CONVERSION_CYCLES = 12
 POWER_DOWN = 2e-6
 
+# Largest time step. The 5 ns output step would cap it and cost about 30
+# points a cycle between the clock edges, where nothing but the settling
+# residue moves.
+MAX_STEP = 20e-9
+
 # Valid rises at the edge that captures D(11), eleven cycles after the
 # sampling edge that ends cycle 0.
 LATENCY_CYCLES = 11
@@ -100,12 +105,14 @@ def prepare(folder):
     # Run and read out
     start, stop = times["power_start"], times["power_stop"]
     lines += [
-        f".tran 5n {times['end']:.6g}",
+        f".tran 5n {times['end']:.6g} 0 {MAX_STEP:.6g}",
         ".control",
         "set num_threads=1",
-        "* Keep the standard truncation tolerance: ngspice lowers it to 1 with XSPICE parts,",
-        "* which took three times the CPU time here.",
-        "set xtrtol=7",
+        "* Set the truncation tolerance: ngspice lowers it to 1 with XSPICE parts, which",
+        "* took three times the CPU time here. 10 rather than the standard 7 kept the third",
+        "* amplify of each calibration conversion within 0.7 mV of a reltol 1e-4 run at",
+        "* every corner, where 14 and 20 moved it by up to 5 mV.",
+        "set xtrtol=10",
         "save v(valid) v(code) v(vdda) i(vvdda) v(vrefp) i(vam_vrefp) v(vrefn) i(vam_vrefn)"
         " v(vcm) i(vam_vcm) v(ibias) i(vam_ibias) v(xcore.outp) v(xcore.outn)",
         "run",
