@@ -16,7 +16,6 @@ macro_includes() {
     cat <<DECK
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $root/circuits/residue_stage.sp
 .include $root/circuits/adc_core.sp
 .include $root/bench/logic_interface.sp
 .model neeradix_logic_model d_cosim simulation="ivlng" sim_args=["$logic"]

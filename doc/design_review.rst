@@ -33,17 +33,19 @@ Serious findings
        the first conversion after wake-up misses 1 LSB.
      - The CMFB capacitors are held across vcm and the CMFB bias in power-down
        and for two cycles after release.
-     - Bench converter (``wake_us``). The wake-up with the CMFB capacitors
-       started at 0 V and at each rail, at slow and fast, has not been run
-       yet.
+     - Bench converter (``wake_us``). Bench wake wakes the stage with the
+       CMFB capacitors started at 0 V, at vdda and across the rails, and
+       holds its first conversion to 1 LSB of the next at every corner (row
+       ``wake_cmfb_start``).
    * - R3
      - At ss, −40 °C and 1.71 V a standard nfet passing 0.9 V is almost off,
        so the mid-rail switches and the input pair lose their headroom.
      - nfet_01v8_lvt and pfet_01v8_lvt in every gate that passes 0.6 to
        1.2 V, and an lvt input pair.
-     - A DC sweep of a 4/4 µm lvt gate from 0.5 to 1.3 V at slow, tt and fast
-       set the switch sizes (2.9 kΩ at 0.9 V at slow). The on-resistance
-       sweep is not a committed bench yet; the settling bench runs at slow.
+     - Bench switches sweeps every switch of the sampling network from 0.55
+       to 1.25 V at every corner and holds its time constant on what it
+       drives to the settling budget: 2 ns in the residue's path, 5 ns at vcm
+       (rows ``switch_loop_tau`` and ``switch_vcm_tau``).
    * - R4
      - With no rst_n at the chip instantiation the logic stayed unknown, and
        with pd low from time zero calibration never started. Unnormalised
@@ -87,8 +89,10 @@ Minor findings
        of comparator offset and 2 mV of OTA offset leave 3.15σ of the
        ±21.6 mV redundancy.
      - Comparator offset σ target 3 mV, OTA offset σ 1.5 mV.
-     - Bench comparator (30 samples). The stage mismatch bench, which prints
-       the threshold shift, is not built yet.
+     - Bench comparator (30 samples). Bench stage (30 samples) holds each
+       bank's own offset to 15.5 mV at 3σ, which with the comparator's 5 mV
+       σ limit keeps the decision inside 21.6 mV (rows ``threshold_shift_a``
+       and ``threshold_shift_b``).
    * - R8
      - Quantisation after 11 decisions reaches 0.87 LSB, not 0.5 LSB.
      - Budgets restated: calibrated error about 2 LSB.
@@ -97,7 +101,8 @@ Minor findings
      - Finite OTA gain enters twice (hold and normalisation), 0.83 LSB at
        66 dB.
      - OTA gain at least 66 dB at every corner, 60 dB floor.
-     - Bench loop prints ``dc_gain_db`` in both configurations.
+     - Bench loop, at both ends of the output swing in hold and amplify, at
+       every corner (row ``ota_gain``, 66 dB).
    * - R10
      - At fast with cap low the noise reaches 222 to 253 µV against a 200 µV
        budget.
@@ -148,8 +153,10 @@ Second reading
        a full-scale sine clips.
      - References of 1.21 and 0.59 V give Vr = 0.62 V, and the weights are
        normalised to 529.07 LSB, which keeps the LSB.
-     - The logic test converts ±0.595 V with a 4.5 mV OTA offset. The model,
-       with its OTA offset and the 1.2 Vpp spectrum, is not built yet.
+     - The logic test converts ±0.595 V with a 4.5 mV OTA offset. Bench stage
+       holds the input-referred offset to 20 mV at 3σ (row
+       ``input_offset``). The model, with its OTA offset and the 1.2 Vpp
+       spectrum, is not built yet.
    * - N2
      - Routed logic whose controls arrive after the gap latch closes makes
        every conversion wrong while the flow's slack against the 167 ns period
@@ -178,3 +185,71 @@ Second reading
      - The settling bench runs into cycle 3 with r(1) near zero and
        D(2) = D(1), and reports every measured cycle.
      - Bench settling.
+
+Review of the first landing
+---------------------------
+
+The first landing calibrated and converted on transistors at tt, slow and
+fast. Its netlists and benches were read and its whole sign-off run was
+repeated on a clean clone, which gave the cases L1 to L9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L2, L8, L9
+     - The six codes lay on a line 0.4% steeper than ideal at tt, and the
+       converter missed 3 LSB at tt 85 °C and at ff 85 °C with 1.71 V
+       (4.13 LSB) and 1.8 V. The held output was 1.0% above the input at tt
+       and 1.66% at ff, 85 °C, 1.71 V, and bank B's sampling of the output
+       showed the same excess.
+     - Serious
+     - The top-plate switches to vcm, whose channel charge split between vcm
+       and the top plate by a ratio that followed the input level, are cut
+       from 20/20 µm to 4/4 µm.
+     - Row ``hold_gain`` on bench settling (0.999 to 1.001 at every corner,
+       with the clock generator's real edges), and row
+       ``calibrated_error_fast_low_supply`` (the converter at ff, 85 °C,
+       1.71 V).
+   * - L3
+     - PMOS sources of 122 µA against a 120 µA tail left about 2 µA in one
+       cascode when the pair was fully steered, and with mismatch the tail
+       exceeded the source in many parts. Mirrors ratioed fingers of unequal
+       width.
+     - Serious
+     - Sources of 150 µA against the 120 µA tail, and every ratioed mirror
+       built of identical unit fingers (4/1 µm NMOS at 10 µA, 30/1 µm PMOS at
+       15 µA). A fully steered pair leaves 24 to 29 µA in the starved cascode
+       at the corners and at least 20 µA over 30 mismatch samples at slow.
+     - Row ``settling_mismatch`` on bench stage (30 samples, every sample
+       within 70 ns).
+   * - L4
+     - The OTA's gain was printed but no row read it, so the R9 floor could
+       not fail.
+     - Minor
+     - The loop bench takes the gain at 0.9 ± 0.33 V per side in hold and
+       amplify.
+     - Row ``ota_gain`` (66 dB) at every corner.
+   * - L5
+     - The settling measure took its final value 2 ns before the strobe, so
+       an exponential with τ = 10.5 ns read 68.7 ns against 72.5 ns, and a
+       slow tail was folded into the final value.
+     - Serious
+     - The settled value is taken 1 ns before the next rising edge, the band
+       is judged up to the strobe, and the residue's error against its ideal
+       value at the next edge is printed beside it.
+     - Tests of ``cycle_settling``: the 10.5 ns exponential, a slow tail, the
+       comparator's kick after the strobe, a residue unsettled at the strobe.
+   * - L7
+     - The vrefp DAC switch, a standard pfet with its body at vdda, was said
+       to have 0.5 V of drive.
+     - Minor
+     - The comment gives the measured resistance, 1.1 kΩ at tt and 2.3 kΩ at
+       ss, −40 °C and 1.89 V, which keeps τ on Cs under 1 ns.
+     - Bench switches (``dac_vrefp_kohm``) at every corner and at the
+       crossings, under row ``switch_loop_tau``.
