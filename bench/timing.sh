@@ -31,10 +31,9 @@ DECK
     run_deck "$name"
 }
 
-# Zero delay, then half the gap
+# Zero delay, then the logic's budget
 simulate immediate 1p
-gap=$(python3 "$root/bench/timing.py" gap "$folder/immediate.txt")
-simulate delayed "$(python3 -c "print(f'{$gap / 2:.4g}')")"
+simulate budget "$(python3 "$root/bench/timing.py" delay "$folder/immediate.txt")"
 
-# Count early moves
-python3 "$root/bench/timing.py" report "$folder/immediate.txt" "$folder/delayed.txt"
+# Count early moves and stale lines
+python3 "$root/bench/timing.py" report "$folder/immediate.txt" "$folder/budget.txt"

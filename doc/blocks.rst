@@ -50,6 +50,15 @@ therefore opens before anything else moves, and the amplifying bank leaves the
 summing node before its bottom plates are switched, so that no bottom-plate
 charge reaches the OTA input.
 
+The latches close about a quarter of a nanosecond before the lines close at the
+end of the gap: 4.3 ns after the rising edge at the clk pin at the fast corner,
+4.9 ns at the typical corner and 5.7 ns at the slow corner. At the fast corner a
+control that reaches its latch input 4.0 ns after the edge is still latched,
+and one that arrives at 4.1 ns is not. Every control must therefore reach the
+clock generator's latch input within 3.9 ns of the rising edge at the logic's
+clk pin, at every corner, clock tree and output buffers included. This is the
+budget that the logic's flow constrains each control output to.
+
 =============  =====================================================
 Control        Switch, per side
 =============  =====================================================
