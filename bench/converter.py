@@ -47,7 +47,7 @@ def schedule():
         steps.append((falling(first + CONVERSION_CYCLES * index), volts))
     last_step_cycle = first + CONVERSION_CYCLES * (len(INPUTS) - 1)
 
-    # Power down after the last input's conversion has been read twice
+    # Power down two conversions after the last input step, once its code is read
     pd_cycle = last_step_cycle + 2 * CONVERSION_CYCLES
     pd_rise = CLOCK_DELAY + (pd_cycle + 0.3) * PERIOD
 

@@ -74,6 +74,8 @@ rg_select_vin low select_vin 100
 rg_select_vin_b high select_vin_b 100
 rg_select_vcm low select_vcm 100
 rg_select_vcm_b high select_vcm_b 100
+rg_sum_short low sum_short 100
+rg_sum_short_b high sum_short_b 100
 rg_cm1 cm1_s cm1 100
 rg_cm1_b cm1_b_s cm1_b 100
 rg_cm2 cm2_s cm2 100
@@ -90,7 +92,7 @@ xstage sump sumn outp_ota outn_ota top_a_p top_a_n top_b_p top_b_n cs_a_p cs_a_n
 xswitches vinp vinn vcm vrefp vrefn sump sumn outp outn top_a_p top_a_n top_b_p top_b_n cs_a_p cs_a_n cf_a_p cf_a_n cs_b_p cs_b_n cf_b_p cf_b_n
 + a_top_vcm a_top_vcm_b a_top_sum a_top_sum_b a_input a_input_b a_cs_out a_cs_out_b a_cf_out a_cf_out_b a_dac_pos a_dac_pos_b a_dac_neg a_dac_neg_b
 + b_top_vcm b_top_vcm_b b_top_sum b_top_sum_b b_input b_input_b b_cs_out b_cs_out_b b_cf_out b_cf_out_b b_dac_pos b_dac_pos_b b_dac_neg b_dac_neg_b
-+ ota_reset ota_reset_b select_vin select_vin_b select_vcm select_vcm_b vdda vss sampling_switches
++ ota_reset ota_reset_b select_vin select_vin_b select_vcm select_vcm_b sum_short sum_short_b vdda vss sampling_switches
 xcomparator outp outn strobe q q_b vdda vss comparator
 
 * Differential loop break at the OTA outputs

@@ -252,3 +252,40 @@ def smallest_gap(edges, lines, level, window):
     if not gaps:
         raise MeasureError("no edges")
     return min(gaps)
+
+
+def short_clearance(edges, short, lines, level, window):
+    """Check the summing-node short against the lines that join a bank to
+    the summing nodes.
+
+    After each clk edge, within `window` seconds, `short` (time, volts) must
+    rise once through `level` after every one of `lines` has fallen, and
+    fall again before any of them rises. A line that stays above `level`
+    through the pulse also overlaps it. Returns (overlapping edges, smallest
+    clearance in seconds).
+    """
+    times, values = short
+    overlaps = 0
+    clearance = math.inf
+    for edge in edges:
+        def inside(t):
+            return edge <= t <= edge + window
+        rises = [t for t in crossings(times, values, level, rising=True) if inside(t)]
+        falls = [t for t in crossings(times, values, level, rising=False) if inside(t)]
+        if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+            raise MeasureError(f"no single short pulse after the edge at {edge:.4g} s")
+        opened = [t for line_times, line_values in lines
+                  for t in crossings(line_times, line_values, level, rising=False) if inside(t)]
+        closed = [t for line_times, line_values in lines
+                  for t in crossings(line_times, line_values, level, rising=True) if inside(t)]
+        before = rises[0] - max(opened) if opened else math.inf
+        after = min(closed) - falls[0] if closed else math.inf
+        middle = (rises[0] + falls[0]) / 2
+        held = any(interpolate(line_times, line_values, middle) > level for line_times, line_values in lines)
+        margin = min(before, after)
+        if margin < 0 or held:
+            overlaps += 1
+        clearance = min(clearance, margin)
+    if not edges:
+        raise MeasureError("no edges")
+    return overlaps, clearance

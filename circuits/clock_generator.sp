@@ -1,7 +1,7 @@
 * Clock generator
 .subckt clock_generator clk ctl_a_top_vcm ctl_a_top_sum ctl_a_input ctl_a_cs_out ctl_a_cf_out ctl_a_dac_pos ctl_a_dac_neg ctl_b_top_vcm ctl_b_top_sum ctl_b_input ctl_b_cs_out ctl_b_cf_out ctl_b_dac_pos ctl_b_dac_neg ctl_ota_reset ctl_select_vin ctl_select_vcm
 + pd_request cmfb_request
-+ a_top_vcm a_top_vcm_b a_top_sum a_top_sum_b a_input a_input_b a_cs_out a_cs_out_b a_cf_out a_cf_out_b a_dac_pos a_dac_pos_b a_dac_neg a_dac_neg_b b_top_vcm b_top_vcm_b b_top_sum b_top_sum_b b_input b_input_b b_cs_out b_cs_out_b b_cf_out b_cf_out_b b_dac_pos b_dac_pos_b b_dac_neg b_dac_neg_b ota_reset ota_reset_b select_vin select_vin_b select_vcm select_vcm_b
++ a_top_vcm a_top_vcm_b a_top_sum a_top_sum_b a_input a_input_b a_cs_out a_cs_out_b a_cf_out a_cf_out_b a_dac_pos a_dac_pos_b a_dac_neg a_dac_neg_b b_top_vcm b_top_vcm_b b_top_sum b_top_sum_b b_input b_input_b b_cs_out b_cs_out_b b_cf_out b_cf_out_b b_dac_pos b_dac_pos_b b_dac_neg b_dac_neg_b ota_reset ota_reset_b select_vin select_vin_b select_vcm select_vcm_b sum_short sum_short_b
 + strobe cm1 cm1_b cm2 cm2_b pd pd_b cmfb_reset cmfb_reset_b vdda vss
 
 * Every PMOS that can be off in power-down is hvt or at least 0.5 um long,
@@ -133,25 +133,52 @@ xcm2_p3 cm2 running_b cm2_top2 vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.
 xcm2_b_n cm2_b cm2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcm2_b_p cm2_b cm2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
+* Summing-node short
+* sum_short is high from delay2 to delay3, inside the gap, while no bank is on
+* the summing nodes, and ends a latch window before the lines close. It stays
+* low after a hold, because the holding bank amplifies next on the same summing
+* nodes and takes back the charge that its own top_sum gates left there. The
+* held controls still hold the last cycle until the latch window opens.
+xhold_none_na1 hold_none held_a_top_sum hold_mid_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_none_na2 hold_mid_a held_a_cs_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_none_nb1 hold_none held_b_top_sum hold_mid_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_none_nb2 hold_mid_b held_b_cs_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_none_pa1 hold_top held_a_top_sum vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhold_none_pa2 hold_top held_a_cs_out vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhold_none_pb1 hold_none held_b_top_sum hold_top vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhold_none_pb2 hold_none held_b_cs_out hold_top vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdelay3_b_n delay3_b delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay3_b_p delay3_b delay3 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xshort_b_n1 sum_short_b delay2 short_mid1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshort_b_n2 short_mid1 delay3_b short_mid2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshort_b_n3 short_mid2 hold_none short_mid3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshort_b_n4 short_mid3 running vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshort_b_p1 sum_short_b delay2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshort_b_p2 sum_short_b delay3_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshort_b_p3 sum_short_b hold_none vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshort_b_p4 sum_short_b running vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshort_n sum_short sum_short_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xshort_p sum_short sum_short_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
 * Control slices
 * Lines on 20 um switches, or on four 8 um ones, take the strong slice.
-xa_top_vcm ctl_a_top_vcm early latch latch_b a_top_vcm a_top_vcm_b vdda vss clock_generator_strong_slice
-xa_top_sum ctl_a_top_sum middle latch latch_b a_top_sum a_top_sum_b vdda vss clock_generator_strong_slice
-xa_input ctl_a_input main latch latch_b a_input a_input_b vdda vss clock_generator_strong_slice
-xa_cs_out ctl_a_cs_out main latch latch_b a_cs_out a_cs_out_b vdda vss clock_generator_slice
-xa_cf_out ctl_a_cf_out main latch latch_b a_cf_out a_cf_out_b vdda vss clock_generator_slice
-xa_dac_pos ctl_a_dac_pos main latch latch_b a_dac_pos a_dac_pos_b vdda vss clock_generator_slice
-xa_dac_neg ctl_a_dac_neg main latch latch_b a_dac_neg a_dac_neg_b vdda vss clock_generator_slice
-xb_top_vcm ctl_b_top_vcm early latch latch_b b_top_vcm b_top_vcm_b vdda vss clock_generator_strong_slice
-xb_top_sum ctl_b_top_sum middle latch latch_b b_top_sum b_top_sum_b vdda vss clock_generator_strong_slice
-xb_input ctl_b_input main latch latch_b b_input b_input_b vdda vss clock_generator_strong_slice
-xb_cs_out ctl_b_cs_out main latch latch_b b_cs_out b_cs_out_b vdda vss clock_generator_slice
-xb_cf_out ctl_b_cf_out main latch latch_b b_cf_out b_cf_out_b vdda vss clock_generator_slice
-xb_dac_pos ctl_b_dac_pos main latch latch_b b_dac_pos b_dac_pos_b vdda vss clock_generator_slice
-xb_dac_neg ctl_b_dac_neg main latch latch_b b_dac_neg b_dac_neg_b vdda vss clock_generator_slice
-xota_reset ctl_ota_reset main latch latch_b ota_reset ota_reset_b vdda vss clock_generator_slice
-xselect_vin ctl_select_vin main latch latch_b select_vin select_vin_b vdda vss clock_generator_strong_slice
-xselect_vcm ctl_select_vcm main latch latch_b select_vcm select_vcm_b vdda vss clock_generator_slice
+xa_top_vcm ctl_a_top_vcm early latch latch_b a_top_vcm a_top_vcm_b held_a_top_vcm vdda vss clock_generator_strong_slice
+xa_top_sum ctl_a_top_sum middle latch latch_b a_top_sum a_top_sum_b held_a_top_sum vdda vss clock_generator_strong_slice
+xa_input ctl_a_input main latch latch_b a_input a_input_b held_a_input vdda vss clock_generator_strong_slice
+xa_cs_out ctl_a_cs_out main latch latch_b a_cs_out a_cs_out_b held_a_cs_out vdda vss clock_generator_slice
+xa_cf_out ctl_a_cf_out main latch latch_b a_cf_out a_cf_out_b held_a_cf_out vdda vss clock_generator_slice
+xa_dac_pos ctl_a_dac_pos main latch latch_b a_dac_pos a_dac_pos_b held_a_dac_pos vdda vss clock_generator_slice
+xa_dac_neg ctl_a_dac_neg main latch latch_b a_dac_neg a_dac_neg_b held_a_dac_neg vdda vss clock_generator_slice
+xb_top_vcm ctl_b_top_vcm early latch latch_b b_top_vcm b_top_vcm_b held_b_top_vcm vdda vss clock_generator_strong_slice
+xb_top_sum ctl_b_top_sum middle latch latch_b b_top_sum b_top_sum_b held_b_top_sum vdda vss clock_generator_strong_slice
+xb_input ctl_b_input main latch latch_b b_input b_input_b held_b_input vdda vss clock_generator_strong_slice
+xb_cs_out ctl_b_cs_out main latch latch_b b_cs_out b_cs_out_b held_b_cs_out vdda vss clock_generator_slice
+xb_cf_out ctl_b_cf_out main latch latch_b b_cf_out b_cf_out_b held_b_cf_out vdda vss clock_generator_slice
+xb_dac_pos ctl_b_dac_pos main latch latch_b b_dac_pos b_dac_pos_b held_b_dac_pos vdda vss clock_generator_slice
+xb_dac_neg ctl_b_dac_neg main latch latch_b b_dac_neg b_dac_neg_b held_b_dac_neg vdda vss clock_generator_slice
+xota_reset ctl_ota_reset main latch latch_b ota_reset ota_reset_b held_ota_reset vdda vss clock_generator_slice
+xselect_vin ctl_select_vin main latch latch_b select_vin select_vin_b held_select_vin vdda vss clock_generator_strong_slice
+xselect_vcm ctl_select_vcm main latch latch_b select_vcm select_vcm_b held_select_vcm vdda vss clock_generator_slice
 
 * Wire loads
 cw_clock clock vss 5f
@@ -185,7 +212,7 @@ xout_p out ramp vdda vdda sky130_fd_pr__pfet_01v8_hvt w={0.84*drive} l=0.15 ad={
 .ends clock_generator_delay
 
 * Control slice
-.subckt clock_generator_slice control phase latch latch_b line line_b vdda vss
+.subckt clock_generator_slice control phase latch latch_b line line_b held vdda vss
 
 * Latch
 * A pass gate onto the NAND input, transparent while latch is high. The held
@@ -211,7 +238,7 @@ xdrive_p line line_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as
 .ends clock_generator_slice
 
 * Strong control slice
-.subckt clock_generator_strong_slice control phase latch latch_b line line_b vdda vss
+.subckt clock_generator_strong_slice control phase latch latch_b line line_b held vdda vss
 
 * Latch
 * as in the plain slice

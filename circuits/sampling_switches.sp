@@ -1,6 +1,6 @@
 * Sampling switches
 .subckt sampling_switches vinp vinn vcm vrefp vrefn sump sumn outp outn top_a_p top_a_n top_b_p top_b_n cs_a_p cs_a_n cf_a_p cf_a_n cs_b_p cs_b_n cf_b_p cf_b_n
-+ a_top_vcm a_top_vcm_b a_top_sum a_top_sum_b a_input a_input_b a_cs_out a_cs_out_b a_cf_out a_cf_out_b a_dac_pos a_dac_pos_b a_dac_neg a_dac_neg_b b_top_vcm b_top_vcm_b b_top_sum b_top_sum_b b_input b_input_b b_cs_out b_cs_out_b b_cf_out b_cf_out_b b_dac_pos b_dac_pos_b b_dac_neg b_dac_neg_b ota_reset ota_reset_b select_vin select_vin_b select_vcm select_vcm_b
++ a_top_vcm a_top_vcm_b a_top_sum a_top_sum_b a_input a_input_b a_cs_out a_cs_out_b a_cf_out a_cf_out_b a_dac_pos a_dac_pos_b a_dac_neg a_dac_neg_b b_top_vcm b_top_vcm_b b_top_sum b_top_sum_b b_input b_input_b b_cs_out b_cs_out_b b_cf_out b_cf_out_b b_dac_pos b_dac_pos_b b_dac_neg b_dac_neg_b ota_reset ota_reset_b select_vin select_vin_b select_vcm select_vcm_b sum_short sum_short_b
 + vdda vss
 
 * Every gate that passes 0.6 to 1.2 V is a transmission gate of lvt devices: at ss, -40 C
@@ -114,6 +114,14 @@ xn_ota_reset_n sumn ota_reset vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=
 xp_ota_reset_n sumn ota_reset_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn_ota_reset_out outp ota_reset outn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_ota_reset_out outp ota_reset_b outn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Summing-node short
+* In the gap the summing nodes float on the OTA's 0.43 pF of input gate, which
+* kept the leaving bank's top_sum charge and passed it to the next residue: 0.5%
+* of the residue at ff, 85 C and 1.71 V. The short equalises them before the
+* next bank arrives. It is symmetric, so its own charge is common mode.
+xn_sum_short sump sum_short sumn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_sum_short sump sum_short_b sumn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Wire loads
 * the input bus crosses both banks; the outputs run to both banks and the comparator

@@ -211,7 +211,10 @@ repeated on a clean clone, which gave the cases L1 to L9.
      - Serious
      - The top-plate switches to vcm, whose channel charge split between vcm
        and the top plate by a ratio that followed the input level, are cut
-       from 20/20 µm to 4/4 µm.
+       from 20/20 µm to 4/4 µm. That left a line 0.55% shallower than ideal,
+       from top_sum charge carried on the floating summing nodes from one
+       bank to the next, so the summing nodes are shorted in the gap at
+       every change of bank.
      - Row ``hold_gain`` on bench settling (0.999 to 1.001 at every corner,
        with the clock generator's real edges), and row
        ``calibrated_error_fast_low_supply`` (the converter at ff, 85 °C,
@@ -245,6 +248,16 @@ repeated on a clean clone, which gave the cases L1 to L9.
        value at the next edge is printed beside it.
      - Tests of ``cycle_settling``: the 10.5 ns exponential, a slow tail, the
        comparator's kick after the strobe, a residue unsettled at the strobe.
+   * - L6
+     - The switch order was judged at tt only, with the logic's controls
+       arriving at once.
+     - Serious
+     - The timing bench runs at every corner, with the controls at no delay
+       and again 3.9 ns after the clk pin, the budget that the routed logic
+       is held to (Blocks and their ports, section Switch controls). It
+       prints the latch closing time and the latest control arrival.
+     - Rows ``switch_order`` and ``budget_latched`` on bench timing at tt,
+       slow and fast.
    * - L7
      - The vrefp DAC switch, a standard pfet with its body at vdda, was said
        to have 0.5 V of drive.

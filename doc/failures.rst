@@ -51,6 +51,34 @@ OTA and bias mirror
      - The PMOS cascode went into triode.
      - Wider sources and cascodes and a retuned cascode bias: 66.5 dB at that
        crossing.
+   * - A fully steered input pair left about 2 µA in one PMOS cascode, and
+       with the mirrors' mismatch many parts cut it off.
+     - PMOS sources of 122 µA against a 120 µA tail, and mirrors of fingers
+       with unequal widths in different model bins.
+     - Sources of 150 µA, and every mirror built of identical unit fingers
+       (4/1 µm NMOS at 10 µA, 30/1 µm PMOS at 15 µA). The starved cascode
+       keeps 24 to 29 µA at the corners and at least 20 µA over 30 samples
+       at slow.
+   * - A cascode bias device of the new mirrors ran in triode.
+     - It ran at a different current density from the cascodes it biases.
+     - Each cascode bias device is a cascode finger at the cascodes' own
+       finger current.
+   * - With the new mirrors the bias took 195 ns to restart at slow.
+     - The vbp and vbnc branches charged the wider gates with too little
+       current.
+     - More current in those two branches: 161 ns.
+   * - The OTA gain fell to 64.6 dB at one crossing corner.
+     - With fewer source fingers at a higher current density, the PMOS
+       cascode ran out of headroom at the 1.23 V end of the swing.
+     - Ten source fingers at 15 µA each, which leave room for the cascode
+       at 1.23 V when fast and hot on 1.71 V. Row ``ota_gain`` holds 66 dB
+       at both ends of the swing in hold and amplify.
+   * - Dummies at the ends of the drawn cascode rows raised the amplify time
+       constant at fast from 5.5 to 6.5 ns.
+     - Dummies tied to the end strips put an off device on each output and
+       folding node.
+     - Poly-only dummies, which keep the pitch and load nothing: 6.0 ns with
+       the drawn wiring.
    * - The CMFB share switch kicked 0.5 mV differentially.
      - Oversized share switches.
      - Minimum lvt gates, and cm2 switches only after the sampling bank has
@@ -86,6 +114,29 @@ Sampling switches and residue stage
      - Top-plate switches of 4/4 µm. The settling bench holds the gain to
        0.9995 to 1.0006 at the three corners and at ff, 85 °C, 1.71 V (row
        ``hold_gain``), and the converter at that crossing is a row of its own.
+   * - With the top-plate switches cut, the six codes still lay on a line
+       0.55% shallower than ideal at tt (2.87 LSB) and 0.76% at ff, 85 °C,
+       1.71 V (3.87 LSB). Calibration measured a radix of 1.918, where the
+       stage bench gave 1.925.
+     - In the gap the summing nodes float on the OTA's 0.43 pF of input
+       gate. The leaving bank's top_sum gates left part of their charge there,
+       in a split that follows the output level, and the next bank took it
+       into its residue: 0.5% of the residue at ff, 85 °C, 1.71 V, from the
+       charge on each bank's top plates after sampling and after amplifying in
+       the converter deck. Calibration sees the smaller radix, and normalising
+       the weights' sum to full scale then shrinks every code by 1.075 times
+       the radix error. Top_sum gates of half the width only cut it to 0.22%.
+     - A short across the summing nodes in the gap, from delay2 to delay3 of
+       the clock generator (``sum_short``): 0.73 LSB at tt and 0.53 LSB at
+       ff, 85 °C, 1.71 V, with a radix of 1.927.
+   * - With the short in every gap, the codes lay 0.4% steeper than ideal,
+       3.0 LSB at ff, 85 °C, 1.71 V.
+     - After a hold the same bank amplifies, and used to take back the share
+       of its own top_sum charge left on the summing nodes. The short removed
+       that share, which follows the held input. Calibration holds vcm and
+       can't see it.
+     - The short stays off in the gap after a hold, which the clock generator
+       reads from its held top_sum and cs_out controls.
    * - The stage bench with straight-ramp gate lines showed a hold gain of
        0.99984 where the whole converter had 1.0100.
      - Its 0.4 ns ramps were simultaneous and slower than the clock
@@ -155,6 +206,14 @@ Comparator and clock generator
      - 16 µm input pair.
      - 20 µm input pair: 2.72 mV.
 
+   * - A converter run still took 14 to 16 minutes of CPU time.
+     - The twelve-stage delay line rippled at both clock edges one stage
+       after another, and its phase buffers added three more events per
+       phase: 267 time points a cycle.
+     - A four-stage ramp chain, with a slow ramp on the rising edge, a fast
+       falling edge and one gate per phase: 166 points a cycle and 232
+       instead of 252 MOSFETs.
+
 Logic
 -----
 
@@ -209,7 +268,47 @@ Converter testbench
      - The converter run keeps reltol at 3e-4 (0.8 mV at the third amplify
        against 1e-4) and uses KLU. Whole converter runs at tt with 3e-4 and
        1e-4 gave the same ten codes, in 21.5 and 30.8 minutes of CPU time.
+   * - A converter run took 14 to 16 minutes of CPU time against the third
+       of the first landing's 24 that was aimed at, and a whole sign-off run
+       about 190 minutes against 120.
+     - About 166 accepted time points a cycle, 145 of them in the 11 ns
+       around the two clock edges, where the clock generator's chain of
+       events, the switches and the comparator follow one another, at about
+       1,000 Newton iterations a cycle. Three quarters of each iteration is
+       transistor evaluation. The logic and its bridges take under 0.3%, and
+       the 349 parasitic capacitors of the drawn stage nothing measurable.
+     - Three attempts, side by side on one machine. The ramp-chain clock
+       generator, a 20 ns maximum step and xtrtol 10 gave 0.58 to 0.66 of
+       the landed run. Options (bypass, xtrtol 14 and 20, chgtol, reltol
+       5e-4 and 1e-3 with a tighter xtrtol, xmu, itl4, oldlimit) changed the
+       iterations by 2.5% at most or moved the third amplify by up to 5 mV.
+       The drawn stage's fingers merged into one device each, which the
+       extraction writes as 127 transistors for 36, gave 24 to 26% less with
+       identical codes and weights, but needs the project's own extracted
+       netlist and a mismatch check, and still lands near 10.5 minutes. The
+       run stays open in the pending list.
    * - The converter stimulus held pd for 1.95 µs instead of 2 µs.
      - ``int(2e-6 / period)`` truncated 11.9999 to 11 cycles.
      - The release is the first rising edge at least 2 µs after pd rises; a
        test of the schedule checks the length.
+
+Residue stage layout
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Each top plate carried 40.6 fF to its surroundings in the extraction.
+     - 1 µm top-plate buses at 0.3 µm from their grounded shields.
+     - 0.6 µm buses at 0.6 µm from the shields: 36.6 fF.
+   * - Magic's latch-up check flagged the tall OTA rows.
+     - Diffusion in the middle of the rows lay more than 15 µm from a tap.
+     - A tap strip beside each tall row.
+   * - The bottom-plate tabs broke the kit's MIM rules at the first pitch.
+     - A tab between two units came within 1.34 µm of the neighbour's capm,
+       and its via2 within 0.14 µm of its own.
+     - The array's pitch is set by those two rules alone.

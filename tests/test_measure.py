@@ -328,5 +328,54 @@ class SmallestGap(unittest.TestCase):
             measure.smallest_gap([100e-9], [line], 0.9, 10e-9)
 
 
+class ShortClearance(unittest.TestCase):
+    def line(self, falls, rises):
+        return EarlyMoves.line(self, falls, rises)
+
+    def pulse(self, rises, falls):
+        times, values = EarlyMoves.line(self, rises, falls)
+        return times, [1.8 - value for value in values]
+
+    def test_known_clearance(self):
+        top_sum = self.line([101e-9], [106e-9])
+        short = self.pulse([102e-9], [104e-9])
+        overlaps, clearance = measure.short_clearance([100e-9], short, [top_sum], 0.9, 10e-9)
+        self.assertEqual(overlaps, 0)
+        self.assertAlmostEqual(clearance, 1e-9, delta=0.11e-9)
+
+    def test_smaller_side_in_both_orders(self):
+        top_sum = self.line([101e-9], [106e-9])
+        for rise, fall in ((102e-9, 104e-9), (103e-9, 105e-9)):
+            short = self.pulse([rise], [fall])
+            overlaps, clearance = measure.short_clearance([100e-9], short, [top_sum], 0.9, 10e-9)
+            self.assertEqual(overlaps, 0)
+            self.assertAlmostEqual(clearance, 1e-9, delta=0.11e-9)
+
+    def test_late_opening_overlaps(self):
+        top_sum = self.line([103e-9], [106e-9])
+        short = self.pulse([102e-9], [104e-9])
+        overlaps, clearance = measure.short_clearance([100e-9], short, [top_sum], 0.9, 10e-9)
+        self.assertEqual(overlaps, 1)
+        self.assertAlmostEqual(clearance, -1e-9, delta=0.11e-9)
+
+    def test_early_closing_overlaps(self):
+        top_sum = self.line([101e-9], [103.5e-9])
+        short = self.pulse([102e-9], [104e-9])
+        overlaps, clearance = measure.short_clearance([100e-9], short, [top_sum], 0.9, 10e-9)
+        self.assertEqual(overlaps, 1)
+        self.assertAlmostEqual(clearance, -0.5e-9, delta=0.11e-9)
+
+    def test_line_held_on_overlaps(self):
+        held = self.line([], [])
+        short = self.pulse([102e-9], [104e-9])
+        overlaps, _ = measure.short_clearance([100e-9], short, [held], 0.9, 10e-9)
+        self.assertEqual(overlaps, 1)
+
+    def test_missing_pulse_fails(self):
+        top_sum = self.line([101e-9], [106e-9])
+        with self.assertRaises(MeasureError):
+            measure.short_clearance([100e-9], self.pulse([], []), [top_sum], 0.9, 10e-9)
+
+
 if __name__ == "__main__":
     unittest.main(verbosity=2)
