@@ -5,11 +5,13 @@ neeradix comparator offset and decision time
 
 .param period={1/6e6}
 
-* Input and power-down timing of the ramp run
-* The ramp covers 4.8 sigma of the specification's 5 mV, and power-down comes
-* after the run's end.
+* Input and power-down timing of the coarse ramp
+* The ramp covers 4.8 sigma of the specification's 5 mV in nine cycles, and
+* power-down comes after the run's end.
 .param span=24m
-.param start_level={-span} step_start=1u step_end=13u end_level={span} run_end=25u final_level={-span}
+.param up_cycles=9 down_cycles=1
+.param start_level={-span} step_start={3*period} step_end={step_start+up_cycles*period} end_level={span}
+.param run_end={step_end+down_cycles*period} final_level={span}
 .param pd_time=1
 
 * Supplies
@@ -74,15 +76,37 @@ xq_b_load q_b 0 0 vddd vddd q_b_load sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 
-* Ramp up and down
-* The ramp moves 0.67 mV a cycle. The mean of the two flipping inputs cancels
-* the lag of one cycle that each direction has.
+* Find the threshold coarsely
 save v(q) v(strobe) v(inp) v(inn) v(inp_source) v(inn_source) v(vdda)
-tran 5n 25.2u
+tran 5n 2.3u
 let half = 0.5*v(vdda)
 let source_difference = v(inp_source) - v(inn_source)
-meas tran up_time when v(q)=half rise=1 from=1u
-meas tran down_time when v(q)=half fall=1 from=13u
+meas tran coarse_time when v(q)=half rise=1 from=500n
+meas tran coarse_input find source_difference at=coarse_time
+
+* Ramp up and down across it
+* The fine ramp moves 0.67 mV a cycle from 12 steps below the coarse flip and
+* turns after 16 cycles. It starts on a level of one slow ramp from -span to
+* +span over 12 us and back, and turns at a whole period, so every strobe sees
+* exactly the level that the slow ramp would give it. The mean of the two
+* flipping inputs cancels the lag of one cycle that each direction has.
+let span = -source_difference[0]
+let fine_step = 2*span/72
+let first_step = floor((coarse_input + span)/fine_step) - 12
+let fine_low = -span + first_step*fine_step
+let fine_high = fine_low + 16*fine_step
+alterparam start_level = $&fine_low
+alterparam end_level = $&fine_high
+alterparam final_level = $&fine_low
+alterparam up_cycles = 16
+alterparam down_cycles = 16
+reset
+save v(q) v(strobe) v(inp) v(inn) v(inp_source) v(inn_source) v(vdda)
+tran 5n 6u
+let half = 0.5*v(vdda)
+let source_difference = v(inp_source) - v(inn_source)
+meas tran up_time when v(q)=half rise=1 from=500n
+meas tran down_time when v(q)=half fall=1 from=3.2u
 meas tran up_input find source_difference at=up_time
 meas tran down_input find source_difference at=down_time
 let offset = 0.5*(up_input + down_input)
