@@ -7,12 +7,13 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import stage_pattern as pattern  # noqa: E402
 
-# Cycles of each conversion: sample, hold, bank A, bank B and bank A amplify
+# Cycles of each conversion: sample, hold, bank A, bank B and bank A amplify.
+# The last conversion stops after bank B.
 STARTS = [pattern.IDLE_CYCLES + pattern.CONVERSION_CYCLES * index for index in range(len(pattern.CONVERSIONS))]
 HOLDS = [start + 1 for start in STARTS]
 AMPLIFY_A = [start + 2 for start in STARTS]
 AMPLIFY_B = [start + 3 for start in STARTS]
-AMPLIFY_LAST = [start + 4 for start in STARTS]
+AMPLIFY_LAST = [start + 4 for start in STARTS[:-1]]
 
 # Settling is judged on the steps above 0.1 V: both banks' first amplify
 # from zero, and the whole 0.2988 V conversion.

@@ -43,14 +43,15 @@ def amplify_b(decision):
 
 Cycle = collections.namedtuple("Cycle", "controls volts reset power_down", defaults=(False, False))
 
-# Three conversions of five cycles after three idle cycles, each with the
+# Three conversions of five cycles after one cycle of CMFB reset, each with the
 # decisions of bank A, bank B and bank A again: zero input with D(1) = +1 then
 # -1, then 0.2988 V with D(1) = D(2) = +1, where bank A's Cs swings from vrefp
-# as bank B's load. The third amplify takes bank A from a sampled output.
+# as bank B's load. The third amplify takes bank A from a sampled output. No
+# figure uses the last conversion's third amplify, so the bench stops before it.
 CONVERSIONS = [(0.0, +1, -1, -1), (0.0, -1, +1, +1), (HOLD_INPUT, +1, +1, -1)]
 CONVERSION_CYCLES = 5
-RESET_CYCLES = 2
-IDLE_CYCLES = 3
+RESET_CYCLES = 1
+IDLE_CYCLES = 1
 
 # Wake-up: power-down, release with two cycles of CMFB reset, then the same
 # conversion twice, the first as the macro's first conversion after release.
@@ -69,7 +70,7 @@ def cycles():
     sequence = [Cycle(IDLE, volts, reset=cycle < RESET_CYCLES) for cycle in range(IDLE_CYCLES)]
     for converted in CONVERSIONS:
         sequence += conversion(*converted)
-    return sequence + [Cycle(IDLE, CONVERSIONS[-1][0])]
+    return sequence[:-1] + [Cycle(IDLE, CONVERSIONS[-1][0])]
 
 
 def wake_cycles():
@@ -83,6 +84,11 @@ def wake_cycles():
 
 def edge(cycle):
     return FIRST_EDGE + cycle * PERIOD
+
+
+def stop_time(sequence):
+    """End of the run, 5 ns into the last cycle."""
+    return edge(len(sequence) - 1) + 5e-9
 
 
 def line_points(name, delay, sequence):
@@ -166,7 +172,7 @@ def write(path, sequence):
         lines.append(f"vsrc_{name} {name}_source 0 pwl({words})")
         lines.append(f"rsrc_{name} {name}_source {name} 50")
 
-    stop = edge(len(sequence) - 1) + 5e-9
+    stop = stop_time(sequence)
     lines += ["", "* Run", f".tran 0.5n {stop:.6g}", ""]
     with open(path, "w") as handle:
         handle.write("\n".join(lines))

@@ -21,7 +21,8 @@ def settled_values(hold_gain=1.001, hold_offset=0.001, radix_a=1.92, dac_a=0.57,
         values[stage.HOLDS[index]] = hold_gain * volts + hold_offset
         values[stage.AMPLIFY_A[index]] = first
         values[stage.AMPLIFY_B[index]] = second
-        values[stage.AMPLIFY_LAST[index]] = radix_a * second - decision_last * dac_a + offset_a
+        if index < len(stage.AMPLIFY_LAST):
+            values[stage.AMPLIFY_LAST[index]] = radix_a * second - decision_last * dac_a + offset_a
     return values
 
 
@@ -76,6 +77,30 @@ class Stimulus(unittest.TestCase):
                 pattern.write(path, sequence())
                 with open(path) as handle, open(os.path.join(folder, name)) as committed:
                     self.assertEqual(committed.read(), handle.read(), msg=name)
+
+    def test_run_covers_every_cycle_read(self):
+        print("checking the cycles that bench/stage.py reads")
+        sequence = pattern.cycles()
+        read = stage.HOLDS + stage.AMPLIFY_A + stage.AMPLIFY_B + stage.AMPLIFY_LAST + stage.SETTLED_CYCLES
+        for cycle in read:
+            self.assertLess(cycle + 1, len(sequence), msg=f"cycle {cycle}")
+            self.assertLess(stage.settled_at(cycle), pattern.stop_time(sequence), msg=f"cycle {cycle}")
+
+    def test_cycles_read_have_their_configurations(self):
+        sequence = pattern.cycles()
+        for index, (_, decision_a, decision_b, decision_last) in enumerate(pattern.CONVERSIONS):
+            self.assertEqual(sequence[stage.HOLDS[index]].controls, pattern.HOLD)
+            self.assertEqual(sequence[stage.AMPLIFY_A[index]].controls, pattern.amplify_a(decision_a))
+            self.assertEqual(sequence[stage.AMPLIFY_B[index]].controls, pattern.amplify_b(decision_b))
+            if index < len(stage.AMPLIFY_LAST):
+                self.assertEqual(sequence[stage.AMPLIFY_LAST[index]].controls, pattern.amplify_a(decision_last))
+        self.assertEqual(sequence[-1].controls, pattern.IDLE)
+
+    def test_reset_ends_before_the_first_sample(self):
+        sequence = pattern.cycles()
+        self.assertTrue(sequence[0].reset)
+        self.assertFalse(any(cycle.reset for cycle in sequence[pattern.IDLE_CYCLES:]))
+        self.assertEqual(sequence[pattern.IDLE_CYCLES].controls, pattern.SAMPLE)
 
     def test_wake_conversions_match(self):
         # The first conversion after release repeats exactly in the second.
