@@ -21,6 +21,7 @@ simulate() {
 .control
 set num_threads=1
 set xtrtol=7
+save $(python3 "$root/bench/timing.py" lines)
 run
 wrdata $name.txt $(python3 "$root/bench/timing.py" lines)
 .endc

@@ -7,4 +7,7 @@ vsrc_vinn vinn_source 0 0.7
 vsrc_clk clk_source 0 pulse(0 {vddd} 20n 1n 1n {period/2-1n} {period})
 vsrc_rst_n rst_n 0 pwl(0 0 {20n+1.5*period} 0 {20n+1.5*period+1n} {vddd})
 vsrc_pd pd 0 0
-.tran 1n 5.5u
+* Run to the end of the last checked cycle, with steps of at most 5 ns
+* The gate lines and controls move only at the edges, where the step control
+* takes far shorter steps anyway.
+.tran 1n 5.36u 0 5n

@@ -1,6 +1,7 @@
 """Switch timing script tests"""
 
 import os
+import re
 import sys
 import unittest
 
@@ -126,6 +127,18 @@ class DelayForBudget(FileTestCase):
     def test_garbled_table_fails(self):
         with self.assertRaises(MeasureError):
             timing.delay_for_budget(self.write("0 1.8 0\n1e-9 x 1\n"))
+
+
+class Stimulus(unittest.TestCase):
+    def test_run_covers_the_last_checked_cycle(self):
+        print("checking the switch timing run length")
+        path = os.path.join(os.path.dirname(timing.__file__), "timing_stimulus.sp")
+        with open(path) as handle:
+            stop = re.search(r"^\.tran\s+\S+\s+(\S+)u", handle.read(), re.MULTILINE).group(1)
+        stop = float(stop) * 1e-6
+        last = timing.checked_edges()[-1]
+        self.assertGreaterEqual(stop, last + timing.PERIOD)
+        self.assertLess(stop, last + timing.PERIOD + 20e-9)
 
 
 if __name__ == "__main__":
