@@ -11,22 +11,22 @@ FIRST_EDGE = 20e-9 + 0.5e-9
 GAIN = 27 / 14
 REFERENCE = 0.62
 
-# Pattern cycle c starts at clk rising edge c + 2, after reset release.
-PATTERN_OFFSET = 2
+# Pattern cycle c starts at clk rising edge c, after reset release.
+PATTERN_OFFSET = 0
 
-# Cycles measured, with the ideal residue each one settles to. Cycles 3 to 6
-# convert +0.01 V and cycles 7 to 10 convert 0.2988 V (D(1) = D(2) = +1).
+# Cycles measured, with the ideal residue each one settles to. Cycles 1 to 4
+# convert +0.01 V and cycles 5 to 8 convert 0.2988 V (D(1) = D(2) = +1).
 # Steps under 0.1 V are left out: 0.1% of them is near the simulator's
 # tolerance.
 HOLD_INPUT = 0.2988
 FIRST_RESIDUE = GAIN * HOLD_INPUT - (GAIN - 1) * REFERENCE
 IDEAL = {
-    5: GAIN * 0.01 - (GAIN - 1) * REFERENCE,
-    8: HOLD_INPUT,
-    9: FIRST_RESIDUE,
-    10: GAIN * FIRST_RESIDUE - (GAIN - 1) * REFERENCE,
+    3: GAIN * 0.01 - (GAIN - 1) * REFERENCE,
+    6: HOLD_INPUT,
+    7: FIRST_RESIDUE,
+    8: GAIN * FIRST_RESIDUE - (GAIN - 1) * REFERENCE,
 }
-HOLD_CYCLE = 8
+HOLD_CYCLE = 6
 
 # Take the settled value 1 ns before the next rising edge, before the next
 # sampling bank's top plate opens, and the strobe error at the falling edge.

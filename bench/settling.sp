@@ -12,17 +12,25 @@ neeradix residue settling
 .param logic_delay=1p
 .param period={1/6e6}
 
-* Input steps from +0.01 V to 0.2988 V at the falling edge of pattern cycle 6
-vsrc_vinp vinp_source 0 pwl(0 0.905 {20n+8.5*period} 0.905 {20n+8.5*period+2n} 1.0494)
-vsrc_vinn vinn_source 0 pwl(0 0.895 {20n+8.5*period} 0.895 {20n+8.5*period+2n} 0.7506)
+* Input steps from +0.01 V to 0.2988 V at the falling edge of pattern cycle 4
+vsrc_vinp vinp_source 0 pwl(0 0.905 {20n+4.5*period} 0.905 {20n+4.5*period+2n} 1.0494)
+vsrc_vinn vinn_source 0 pwl(0 0.895 {20n+4.5*period} 0.895 {20n+4.5*period+2n} 0.7506)
 
 * Clock, reset and power
+* Reset ends before the first clk edge, which starts pattern cycle 0. Held
+* longer, it would only repeat the pattern's cycle of CMFB reset.
 vsrc_clk clk_source 0 pulse(0 {vddd} 20n 1n 1n {period/2-1n} {period})
-vsrc_rst_n rst_n 0 pwl(0 0 {20n+1.5*period} 0 {20n+1.5*period+1n} {vddd})
+vsrc_rst_n rst_n 0 pwl(0 0 10n 0 11n {vddd})
 vsrc_pd pd 0 0
 
-.tran 0.2n 2.2u
+* KLU solves the macro's matrix faster than the default solver.
+.option klu
+.tran 0.2n 1.53u
 .control
+* Keep trtol at 7
+* ngspice lowers it to 1 in a deck with XSPICE devices, which adds time steps
+* at every edge and moves the settling times by less than 0.02 ns.
+set xtrtol=7
 save v(xcore.outp) v(xcore.outn) v(clk)
 run
 let residue = v(xcore.outp) - v(xcore.outn)

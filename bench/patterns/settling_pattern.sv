@@ -39,17 +39,18 @@ module settling_pattern (
     localparam logic [18:0] IDLE            = OTA_RESET | A_SAMPLE_OUTPUT | B_SAMPLE_OUTPUT;
 
     // Cycle sequence
-    // Cycles 3 to 6 convert +0.01 V: the first amplify steps the output to
-    // -0.557 V. Cycles 7 to 10 convert 0.2988 V: r(1) is near zero and
-    // D(2) = D(1), so in cycle 10 the load bank's Cs swings from vrefp.
+    // Cycle 0 resets the CMFB. Cycles 1 to 4 convert +0.01 V: the first
+    // amplify steps the output to -0.557 V. Cycles 5 to 8 convert 0.2988 V:
+    // r(1) is near zero and D(2) = D(1), so in cycle 8 the load bank's Cs
+    // swings from vrefp.
     function automatic logic [18:0] configuration(input int cycle);
         case (cycle)
-            0, 1:    return IDLE | CMFB_RESET;
-            3, 7:    return A_SAMPLE_INPUT | B_SAMPLE_OUTPUT | OTA_RESET;
-            4, 8:    return A_HOLD | B_SAMPLE_OUTPUT;
-            5, 9:    return A_AMPLIFY_POS | B_SAMPLE_OUTPUT;
-            6:       return B_AMPLIFY_NEG | A_SAMPLE_OUTPUT;
-            10:      return B_AMPLIFY_POS | A_SAMPLE_OUTPUT;
+            0:       return IDLE | CMFB_RESET;
+            1, 5:    return A_SAMPLE_INPUT | B_SAMPLE_OUTPUT | OTA_RESET;
+            2, 6:    return A_HOLD | B_SAMPLE_OUTPUT;
+            3, 7:    return A_AMPLIFY_POS | B_SAMPLE_OUTPUT;
+            4:       return B_AMPLIFY_NEG | A_SAMPLE_OUTPUT;
+            8:       return B_AMPLIFY_POS | A_SAMPLE_OUTPUT;
             default: return IDLE;
         endcase
     endfunction
