@@ -8,8 +8,13 @@ import measure  # noqa: E402
 
 PERIOD = 1 / 6e6
 FIRST_EDGE = 20e-9 + 0.5e-9
+
+# Edges checked
+# Edges 30 and 31 would repeat the moves of edges 21 and 22, where bank A
+# samples and holds for the next calibration conversion, so the run ends
+# after edge 29.
 FIRST_CHECKED = 4
-LAST_CHECKED = 31
+LAST_CHECKED = 29
 WINDOW = 20e-9
 
 # Latest arrival of a control at the gap latch input, from the clk pin, that
