@@ -37,6 +37,9 @@ xswitches vinp vinn vcm vrefp vrefn sump sumn outp outn top_a_p top_a_n top_b_p 
 + ota_reset ota_reset_b select_vin select_vin_b select_vcm select_vcm_b vdda vss sampling_switches
 xcomparator outp outn strobe decision decision_b vdda vss comparator
 
+* KLU solves the extracted stage's matrix faster than the default solver.
+.option klu
+
 .control
 set num_threads=1
 save v(outp) v(outn)
