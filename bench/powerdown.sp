@@ -24,8 +24,19 @@ vsrc_rst_n rst_n 0 pwl(0 0 270n 0 271n {vddd})
 * The macro runs for six cycles between the two power-downs.
 vsrc_pd pd 0 pwl(0 0 300n 0 301n {vddd} 3.4u {vddd} 3.401u 0 4.45u 0 4.451u {vddd})
 
-.tran 5n 7.5u
+* KLU solves the macro's matrix faster than the default solver.
+.option klu
+
+* Step at most 20 ns
+* The supply currents are flat between the clock edges, where the step control
+* takes far shorter steps anyway.
+.tran 5n 7.5u 0 20n
 .control
+* Keep trtol at 7
+* ngspice lowers it to 1 in a deck with XSPICE devices, which adds time steps
+* at every edge. The average with clk running moves by about 1 nA with trtol
+* or with the solver, against a limit of 2 uA.
+set xtrtol=7
 save i(vvdda) i(vam_vrefp) i(vam_vrefn) i(vam_vcm) i(vam_ibias) v(pd_request)
 run
 
