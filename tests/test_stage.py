@@ -72,9 +72,9 @@ class Stimulus(unittest.TestCase):
         print("regenerating the stage and wake-up stimuli")
         folder = os.path.dirname(pattern.__file__)
         with tempfile.TemporaryDirectory() as scratch:
-            for name, sequence in pattern.STIMULI.items():
+            for name, (sequence, time_step) in pattern.STIMULI.items():
                 path = os.path.join(scratch, name)
-                pattern.write(path, sequence())
+                pattern.write(path, sequence(), time_step)
                 with open(path) as handle, open(os.path.join(folder, name)) as committed:
                     self.assertEqual(committed.read(), handle.read(), msg=name)
 
