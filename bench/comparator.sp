@@ -10,7 +10,7 @@ neeradix comparator offset and decision time
 * power-down comes after the run's end.
 .param span=24m
 .param up_cycles=9 down_cycles=1
-.param start_level={-span} step_start={3*period} step_end={step_start+up_cycles*period} end_level={span}
+.param start_level={-span} step_start={period} step_end={step_start+up_cycles*period} end_level={span}
 .param run_end={step_end+down_cycles*period} final_level={span}
 .param pd_time=1
 
@@ -78,10 +78,10 @@ set num_threads=1
 
 * Find the threshold coarsely
 save v(q) v(strobe) v(inp) v(inn) v(inp_source) v(inn_source) v(vdda)
-tran 5n 2.3u
+tran 5n 1.9u
 let half = 0.5*v(vdda)
 let source_difference = v(inp_source) - v(inn_source)
-meas tran coarse_time when v(q)=half rise=1 from=500n
+meas tran coarse_time when v(q)=half rise=1 from=160n
 meas tran coarse_input find source_difference at=coarse_time
 
 * Ramp up and down across it
@@ -102,11 +102,11 @@ alterparam up_cycles = 16
 alterparam down_cycles = 16
 reset
 save v(q) v(strobe) v(inp) v(inn) v(inp_source) v(inn_source) v(vdda)
-tran 5n 6u
+tran 5n 5.7u
 let half = 0.5*v(vdda)
 let source_difference = v(inp_source) - v(inn_source)
-meas tran up_time when v(q)=half rise=1 from=500n
-meas tran down_time when v(q)=half fall=1 from=3.2u
+meas tran up_time when v(q)=half rise=1 from=160n
+meas tran down_time when v(q)=half fall=1 from=2.9u
 meas tran up_input find source_difference at=up_time
 meas tran down_input find source_difference at=down_time
 let offset = 0.5*(up_input + down_input)
