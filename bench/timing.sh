@@ -20,7 +20,8 @@ simulate() {
 .include $root/bench/timing_stimulus.sp
 .control
 set num_threads=1
-set xtrtol=7
+* Keep trtol at 10, as the converter run does, not the 1 that ngspice sets for XSPICE decks
+set xtrtol=10
 save $(python3 "$root/bench/timing.py" lines)
 run
 wrdata $name.txt $(python3 "$root/bench/timing.py" lines)
