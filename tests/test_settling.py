@@ -94,6 +94,20 @@ class SettlingScript(unittest.TestCase):
             with contextlib.redirect_stderr(io.StringIO()):
                 run_script(settling.IDEAL, cycle_start(last) + settling.PERIOD / 2)
 
+    def test_missing_waveform_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            previous = os.environ.get("SIGNOFF_DIR")
+            os.environ["SIGNOFF_DIR"] = folder
+            try:
+                with self.assertRaises(SystemExit):
+                    with contextlib.redirect_stderr(io.StringIO()):
+                        settling.main()
+            finally:
+                if previous is None:
+                    del os.environ["SIGNOFF_DIR"]
+                else:
+                    os.environ["SIGNOFF_DIR"] = previous
+
 
 class SettlingDeck(unittest.TestCase):
     def test_run_covers_every_measured_cycle(self):
