@@ -29,8 +29,8 @@ vsrc_pd pd_source 0 pwl(0 0 {pd_time} 0 {pd_time+1n} {vddd})
 xpd_cell pd_source 0 0 vddd vddd pd_request sky130_fd_sc_hd__buf_2
 
 * Strobe driver
-* This is the clock generator's strobe path at the same sizes: clock gate, four
-* delay stages, strobe gate and buffers. pd stands in for the sequence guard,
+* This is the clock generator's strobe path at the same sizes: clock gate, the
+* first two ramp stages and the strobe NOR gate. pd stands in for running_b,
 * which equals it in normal running.
 xpd_b_n pd_b pd_request 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpd_b_p pd_b pd_request vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -40,20 +40,14 @@ xgate_n1 clock_b clk gate_mid 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 
 xgate_n2 gate_mid pd_b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xgate_p1 clock_b clk vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xgate_p2 clock_b pd_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xclock_n clock clock_b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xclock_p clock clock_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xdelay1 clock delay1 vdda 0 clock_generator_delay
-xdelay2 delay1 delay2 vdda 0 clock_generator_delay
-xdelay3 delay2 delay3 vdda 0 clock_generator_delay
-xdelay4 delay3 delay4 vdda 0 clock_generator_delay
-xstrobe_raw_n1 strobe_raw delay4 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstrobe_raw_n2 strobe_raw pd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstrobe_raw_p1 strobe_top delay4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xstrobe_raw_p2 strobe_raw pd strobe_top vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xstrobe_buffer_n strobe_buffer strobe_raw 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xstrobe_buffer_p strobe_buffer strobe_raw vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xstrobe_n strobe strobe_buffer 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xstrobe_p strobe strobe_buffer vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xclock_n clock clock_b 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xclock_p clock clock_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdelay1 clock delay1 vdda 0 clock_generator_delay length=1.8 drive=2
+xdelay2 delay1 delay2 vdda 0 clock_generator_delay length=0.8 drive=3
+xstrobe_n1 strobe delay2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstrobe_n2 strobe pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstrobe_p1 strobe_top delay2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xstrobe_p2 strobe pd strobe_top vdda sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cstrobe_wire strobe 0 10f
 
 * Inputs

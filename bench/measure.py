@@ -258,22 +258,27 @@ def short_clearance(edges, short, lines, level, window):
     """Check the summing-node short against the lines that join a bank to
     the summing nodes.
 
-    After each clk edge, within `window` seconds, `short` (time, volts) must
-    rise once through `level` after every one of `lines` has fallen, and
-    fall again before any of them rises. A line that stays above `level`
-    through the pulse also overlaps it. Returns (overlapping edges, smallest
-    clearance in seconds).
+    After a clk edge, within `window` seconds, `short` (time, volts) may
+    rise once through `level`. It must rise after every one of `lines` has
+    fallen and fall again before any of them rises, and a line that stays
+    above `level` through the pulse also overlaps it. An edge without a
+    pulse is skipped, and a run without any pulse fails. Returns
+    (overlapping pulses, smallest clearance in seconds, pulses).
     """
     times, values = short
     overlaps = 0
+    pulses = 0
     clearance = math.inf
     for edge in edges:
         def inside(t):
             return edge <= t <= edge + window
         rises = [t for t in crossings(times, values, level, rising=True) if inside(t)]
         falls = [t for t in crossings(times, values, level, rising=False) if inside(t)]
+        if not rises and not falls:
+            continue
         if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
             raise MeasureError(f"no single short pulse after the edge at {edge:.4g} s")
+        pulses += 1
         opened = [t for line_times, line_values in lines
                   for t in crossings(line_times, line_values, level, rising=False) if inside(t)]
         closed = [t for line_times, line_values in lines
@@ -286,6 +291,6 @@ def short_clearance(edges, short, lines, level, window):
         if margin < 0 or held:
             overlaps += 1
         clearance = min(clearance, margin)
-    if not edges:
-        raise MeasureError("no edges")
-    return overlaps, clearance
+    if not pulses:
+        raise MeasureError("the summing-node short never pulsed")
+    return overlaps, clearance, pulses

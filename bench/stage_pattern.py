@@ -17,6 +17,9 @@ HOLD_INPUT = 0.2988
 
 # Opening delay after the clock edge, by phase
 EARLY, MIDDLE, MAIN = 0.6e-9, 1.4e-9, 2.2e-9
+
+# Summing-node short, from the main phase to 2 ns before the lines close
+SHORT_START, SHORT_END = MAIN, CLOSE - 2e-9
 CONTROLS = [
     ("a_top_vcm", EARLY), ("a_top_sum", MIDDLE), ("a_input", MAIN), ("a_cs_out", MAIN),
     ("a_cf_out", MAIN), ("a_dac_pos", MAIN), ("a_dac_neg", MAIN),
@@ -123,6 +126,24 @@ def pulse_points(sequence, rise, fall):
     return points
 
 
+def held(cycle):
+    """A bank was on the summing nodes with both plates on the output."""
+    return any({f"{bank}_top_sum", f"{bank}_cs_out"} <= cycle.controls for bank in "ab")
+
+
+def short_points(sequence):
+    """(time, level) of the summing-node short: inside each gap, after the
+    top_sum lines open and before the lines close, except after a hold."""
+    points = [(0.0, 0)]
+    for cycle in range(1, len(sequence)):
+        if sequence[cycle].power_down or held(sequence[cycle - 1]):
+            continue
+        start = edge(cycle)
+        points += [(start + SHORT_START, 0), (start + SHORT_START + RAMP, 1),
+                   (start + SHORT_END, 1), (start + SHORT_END + RAMP, 0)]
+    return points
+
+
 def pwl(points, high, low="0"):
     words = [f"{time:.6g} {high if level else low}" for time, level in points]
     return "pwl(" + " ".join(words) + ")"
@@ -144,6 +165,9 @@ def write(path, sequence, time_step):
     lines.append("* Gate lines")
     for name, delay in CONTROLS:
         line_pair(lines, name, line_points(name, delay, sequence))
+
+    # Summing-node short
+    line_pair(lines, "sum_short", short_points(sequence))
 
     # Strobe from the falling edge to the next main phase, CMFB phases
     half = PERIOD / 2

@@ -25,16 +25,18 @@ CONTROLS = [f"{bank}_{name}" for bank in "ab"
             for name in ["top_vcm", "top_sum", "input", "cs_out", "cf_out", "dac_pos", "dac_neg"]]
 CONTROLS += ["ota_reset", "select_vin", "select_vcm"]
 TOP_PLATE = ["a_top_vcm", "b_top_vcm"]
+SUMMING = ["a_top_sum", "b_top_sum"]
 
 # Saved vectors: the clk pin, the latch enable, the controls at the latch
-# inputs and the gate lines
-PROBES = ["clk", "latch"] + [f"control_{name}" for name in CONTROLS] + CONTROLS
+# inputs, the gate lines and the summing-node short
+PROBES = ["clk", "latch"] + [f"control_{name}" for name in CONTROLS] + CONTROLS + ["sum_short"]
 
 
 def vectors():
     names = ["v(clk)", "v(xcore.xclock.latch)"]
     names += [f"v(ctl_{name})" for name in CONTROLS]
     names += [f"v(xcore.{name})" for name in CONTROLS]
+    names += ["v(xcore.sum_short)"]
     return " ".join(names)
 
 
@@ -144,6 +146,9 @@ def report(paths):
         closing = latch_close(clocks, waves["latch"], level, WINDOW)
         controls = {name: waves[f"control_{name}"] for name in CONTROLS}
         stale = stale_lines(clocks, gate_lines(waves), controls, level, WINDOW)
+        short = trimmed({"sum_short": waves["sum_short"]}, edges[0] - 1e-9, edges[-1] + PERIOD - 1e-9)["sum_short"]
+        overlaps, clearance, pulses = measure.short_clearance(edges, short, [lines[name] for name in SUMMING],
+                                                              level, WINDOW)
         print(f"{os.path.basename(path)}: {len(edges)} edges checked")
         print(f"early_moves = {count}")
         print(f"stale_lines = {stale}")
@@ -151,6 +156,9 @@ def report(paths):
         print(f"gap_ns = {smallest * 1e9:.3f}")
         print(f"control_arrival_ns = {arrival * 1e9:.3f}")
         print(f"latch_close_ns = {closing * 1e9:.3f}")
+        print(f"short_pulses = {pulses}")
+        print(f"short_overlaps = {overlaps}")
+        print(f"short_clearance_ns = {clearance * 1e9:.3f}")
 
 
 def main():

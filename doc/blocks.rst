@@ -75,6 +75,15 @@ select_vin     input bus to vinp and vinn
 select_vcm     input bus to vcm
 =============  =====================================================
 
+The clock generator also drives one line of its own, ``sum_short``, which
+shorts the two summing nodes from delay2 to delay3, inside the gap. At that time
+no bank is on the summing nodes, and the short ends before the lines close. It
+clears the charge that the leaving bank's top_sum gates leave on the OTA's
+input gate, which the arriving bank would otherwise take into its residue. It
+stays off in the gap after a hold, because the holding bank amplifies next and
+takes its own charge back. The timing bench checks the short against both
+top_sum lines at every corner (row ``short_clear``).
+
 Configurations
 --------------
 
@@ -131,14 +140,15 @@ capacitor_array     top_a_p top_a_n top_b_p top_b_n cs_a_p cs_a_n cf_a_p
 sampling_switches   vinp vinn vcm vrefp vrefn sump sumn outp outn, the
                     twelve capacitor_array nodes in the same order, the 34
                     gate lines (each control, then its _b, in the order of
-                    the control table), vdda vss
+                    the control table), sum_short sum_short_b, vdda vss
 ota                 inp inn outp outn vcm vbn vbnc vbp vbpc cm1 cm1_b cm2
                     cm2_b cmfb_reset cmfb_reset_b pd pd_b vdda vss
 bias_mirror         ibias pd pd_b vbn vbnc vbp vbpc vdda vss
 comparator          inp inn strobe q q_b vdda vss
 clock_generator     clk, the 17 controls (ctl_NAME), pd_request
-                    cmfb_request, the 34 gate lines, strobe cm1 cm1_b cm2
-                    cm2_b pd pd_b cmfb_reset cmfb_reset_b vdda vss
+                    cmfb_request, the 34 gate lines, sum_short sum_short_b,
+                    strobe cm1 cm1_b cm2 cm2_b pd pd_b cmfb_reset
+                    cmfb_reset_b vdda vss
 residue_stage       sump sumn outp outn, the twelve capacitor_array nodes,
                     vcm vbn vbnc vbp vbpc cm1 cm1_b cm2 cm2_b cmfb_reset
                     cmfb_reset_b pd pd_b vdda vss

@@ -202,6 +202,19 @@ repeated on a clean clone, which gave the cases L1 to L9.
      - Severity
      - Fix
      - Covered by
+   * - L1
+     - A whole sign-off run took 46 minutes on 8 cores, and each converter
+       run 29 to 31 minutes of CPU time (24 on the machine where the fixes
+       were compared), about 180 CPU minutes for the converter alone.
+     - Serious
+     - The clock generator is a four-stage ramp chain, and the converter run
+       takes a 20 ns maximum step with xtrtol 10: 0.58 to 0.66 of the landed
+       run's CPU time, side by side. The other benches take 0.55 of theirs
+       (a coarse then fine comparator ramp, shorter stage, settling and
+       timing runs, KLU, only the probes saved), with the same figures. The
+       converter run stays above the third that was aimed at.
+     - CI prints each configuration's CPU time and the total. Open item
+       ``cpu_budget`` in the pending list.
    * - L2, L8, L9
      - The six codes lay on a line 0.4% steeper than ideal at tt, and the
        converter missed 3 LSB at tt 85 °C and at ff 85 °C with 1.71 V

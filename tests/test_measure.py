@@ -339,7 +339,7 @@ class ShortClearance(unittest.TestCase):
     def test_known_clearance(self):
         top_sum = self.line([101e-9], [106e-9])
         short = self.pulse([102e-9], [104e-9])
-        overlaps, clearance = measure.short_clearance([100e-9], short, [top_sum], 0.9, 10e-9)
+        overlaps, clearance, _ = measure.short_clearance([100e-9], short, [top_sum], 0.9, 10e-9)
         self.assertEqual(overlaps, 0)
         self.assertAlmostEqual(clearance, 1e-9, delta=0.11e-9)
 
@@ -347,29 +347,42 @@ class ShortClearance(unittest.TestCase):
         top_sum = self.line([101e-9], [106e-9])
         for rise, fall in ((102e-9, 104e-9), (103e-9, 105e-9)):
             short = self.pulse([rise], [fall])
-            overlaps, clearance = measure.short_clearance([100e-9], short, [top_sum], 0.9, 10e-9)
+            overlaps, clearance, _ = measure.short_clearance([100e-9], short, [top_sum], 0.9, 10e-9)
             self.assertEqual(overlaps, 0)
             self.assertAlmostEqual(clearance, 1e-9, delta=0.11e-9)
 
     def test_late_opening_overlaps(self):
         top_sum = self.line([103e-9], [106e-9])
         short = self.pulse([102e-9], [104e-9])
-        overlaps, clearance = measure.short_clearance([100e-9], short, [top_sum], 0.9, 10e-9)
+        overlaps, clearance, _ = measure.short_clearance([100e-9], short, [top_sum], 0.9, 10e-9)
         self.assertEqual(overlaps, 1)
         self.assertAlmostEqual(clearance, -1e-9, delta=0.11e-9)
 
     def test_early_closing_overlaps(self):
         top_sum = self.line([101e-9], [103.5e-9])
         short = self.pulse([102e-9], [104e-9])
-        overlaps, clearance = measure.short_clearance([100e-9], short, [top_sum], 0.9, 10e-9)
+        overlaps, clearance, _ = measure.short_clearance([100e-9], short, [top_sum], 0.9, 10e-9)
         self.assertEqual(overlaps, 1)
         self.assertAlmostEqual(clearance, -0.5e-9, delta=0.11e-9)
 
     def test_line_held_on_overlaps(self):
         held = self.line([], [])
         short = self.pulse([102e-9], [104e-9])
-        overlaps, _ = measure.short_clearance([100e-9], short, [held], 0.9, 10e-9)
+        overlaps, _, _ = measure.short_clearance([100e-9], short, [held], 0.9, 10e-9)
         self.assertEqual(overlaps, 1)
+
+    def test_edge_without_pulse_is_skipped(self):
+        top_sum = self.line([101e-9, 301e-9], [106e-9, 306e-9])
+        short = self.pulse([102e-9], [104e-9])
+        overlaps, clearance, pulses = measure.short_clearance([100e-9, 300e-9], short, [top_sum], 0.9, 10e-9)
+        self.assertEqual((overlaps, pulses), (0, 1))
+        self.assertAlmostEqual(clearance, 1e-9, delta=0.11e-9)
+
+    def test_two_pulses_after_one_edge_fail(self):
+        top_sum = self.line([101e-9], [108e-9])
+        short = self.pulse([102e-9, 105e-9], [103e-9, 106e-9])
+        with self.assertRaises(MeasureError):
+            measure.short_clearance([100e-9], short, [top_sum], 0.9, 10e-9)
 
     def test_missing_pulse_fails(self):
         top_sum = self.line([101e-9], [106e-9])
