@@ -191,3 +191,46 @@ bracketed node list is the most significant bit of the wrapper's vector:
 ``[a_top_vcm … select_vcm pd_analog cmfb_reset code9 … code0 valid calibrated]``
 out. ``bench/logic_interface.sp`` holds that instance with its input cells and
 output drive.
+
+Crossings
+---------
+
+Each block's shortest bench also runs outside CI at five crossing corners,
+which ``crossings/neeradix-crossings.toml`` adds to the sign-off corners:
+
+==================  =======  =====  =======  ======================
+Corner              Process  vdda   Temp     Resistors, capacitors
+==================  =======  =====  =======  ======================
+slow                ss       1.71   −40 °C   high
+slow_1v89           ss       1.89   −40 °C   high
+fast_1v71           ff       1.71   85 °C    low
+slow_passives_low   ss       1.71   −40 °C   low
+fast_passives_high  ff       1.89   85 °C    high
+==================  =======  =====  =======  ======================
+
+``make crossings`` runs them with ``signoff sim`` (switches, loop, comparator,
+stage, wake, powerdown and timing, no mismatch samples). Every row of those
+benches was met at every crossing corner. The worst figures of that run were:
+
+=================================  ==========  ======================  =========
+Figure                             Limit       Worst                   Corner
+=================================  ==========  ======================  =========
+OTA phase margin                   ≥ 60°       82.4°                   fast_1v71
+CMFB phase margin                  ≥ 45°       83.5°                   slow_1v89
+OTA gain, swing ends               ≥ 66 dB     66.5 dB                 fast_1v71
+Loop switch time constant          ≤ 2 ns      0.75 ns                 slow_1v89
+vcm switch time constant           ≤ 5 ns      2.68 ns                 slow
+vrefp DAC switch                   (τ < 1 ns)  2.28 kΩ                 slow_1v89
+Power-down current, five pins      ≤ 2 µA      0.12 µA                 fast_passives_high
+Wake-up error, three CMFB starts   ≤ 1 LSB     0.026 LSB               fast_1v71
+Stage settling to 0.1%             ≤ 70 ns     52.6 ns                 fast_passives_high
+Stage hold gain                                0.99904                 fast_1v71
+Early gate-line moves              0           0                       every corner
+Stale lines at the 3.9 ns budget   0           0                       every corner
+Latch closing after clk                        4.33 ns                 fast_passives_high
+Short clearance to top_sum                     0.42 ns                 fast_passives_high
+Comparator offset, no mismatch                 0.44 µV                 slow
+=================================  ==========  ======================  =========
+
+The stage bench's settling is read at a 0.5 ns step, which reads about 1.5 ns
+low against the settling bench's 0.2 ns.
