@@ -209,8 +209,9 @@ fast_passives_high  ff       1.89   85 °C    high
 ==================  =======  =====  =======  ======================
 
 ``make crossings`` runs them with ``signoff sim`` (switches, loop, comparator,
-stage, wake, powerdown and timing, no mismatch samples). Every row of those
-benches was met at every crossing corner. The worst figures of that run were:
+stage, wake, powerdown and timing, no mismatch samples). In its run on the
+design of this table, every row of those benches without mismatch samples was
+met at every crossing corner, and the worst figures were:
 
 =================================  ==========  ======================  =========
 Figure                             Limit       Worst                   Corner
