@@ -351,19 +351,13 @@ class ShortClearance(unittest.TestCase):
             self.assertEqual(overlaps, 0)
             self.assertAlmostEqual(clearance, 1e-9, delta=0.11e-9)
 
-    def test_late_opening_overlaps(self):
-        top_sum = self.line([103e-9], [106e-9])
+    def test_late_opening_and_early_closing_overlap(self):
         short = self.pulse([102e-9], [104e-9])
-        overlaps, clearance, _ = measure.short_clearance([100e-9], short, [top_sum], 0.9, 10e-9)
-        self.assertEqual(overlaps, 1)
-        self.assertAlmostEqual(clearance, -1e-9, delta=0.11e-9)
-
-    def test_early_closing_overlaps(self):
-        top_sum = self.line([101e-9], [103.5e-9])
-        short = self.pulse([102e-9], [104e-9])
-        overlaps, clearance, _ = measure.short_clearance([100e-9], short, [top_sum], 0.9, 10e-9)
-        self.assertEqual(overlaps, 1)
-        self.assertAlmostEqual(clearance, -0.5e-9, delta=0.11e-9)
+        for fall, rise, expected in ((103e-9, 106e-9, -1e-9), (101e-9, 103.5e-9, -0.5e-9)):
+            top_sum = self.line([fall], [rise])
+            overlaps, clearance, _ = measure.short_clearance([100e-9], short, [top_sum], 0.9, 10e-9)
+            self.assertEqual(overlaps, 1)
+            self.assertAlmostEqual(clearance, expected, delta=0.11e-9)
 
     def test_line_held_on_overlaps(self):
         held = self.line([], [])

@@ -30,6 +30,20 @@ def residue_at(t, finals):
     return value
 
 
+@contextlib.contextmanager
+def signoff_dir(folder):
+    """Point SIGNOFF_DIR at a folder for the length of a block."""
+    previous = os.environ.get("SIGNOFF_DIR")
+    os.environ["SIGNOFF_DIR"] = folder
+    try:
+        yield
+    finally:
+        if previous is None:
+            del os.environ["SIGNOFF_DIR"]
+        else:
+            os.environ["SIGNOFF_DIR"] = previous
+
+
 def run_script(finals, stop):
     """Figures printed by bench/settling.py for a residue with the given settled values."""
     times = [index * 0.2e-9 for index in range(int(stop / 0.2e-9))]
@@ -37,17 +51,9 @@ def run_script(finals, stop):
         with open(os.path.join(folder, "settling.txt"), "w") as handle:
             for t in times:
                 handle.write(f"{t:.12e} {residue_at(t, finals):.12e} {t:.12e} 0\n")
-        previous = os.environ.get("SIGNOFF_DIR")
-        os.environ["SIGNOFF_DIR"] = folder
         output = io.StringIO()
-        try:
-            with contextlib.redirect_stdout(output):
-                settling.main()
-        finally:
-            if previous is None:
-                del os.environ["SIGNOFF_DIR"]
-            else:
-                os.environ["SIGNOFF_DIR"] = previous
+        with signoff_dir(folder), contextlib.redirect_stdout(output):
+            settling.main()
     figures = {}
     for name, value in re.findall(r"^(\w+) = (\S+)$", output.getvalue(), re.MULTILINE):
         figures.setdefault(name, []).append(float(value))
@@ -96,17 +102,9 @@ class SettlingScript(unittest.TestCase):
 
     def test_missing_waveform_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            previous = os.environ.get("SIGNOFF_DIR")
-            os.environ["SIGNOFF_DIR"] = folder
-            try:
-                with self.assertRaises(SystemExit):
-                    with contextlib.redirect_stderr(io.StringIO()):
-                        settling.main()
-            finally:
-                if previous is None:
-                    del os.environ["SIGNOFF_DIR"]
-                else:
-                    os.environ["SIGNOFF_DIR"] = previous
+            with signoff_dir(folder), self.assertRaises(SystemExit):
+                with contextlib.redirect_stderr(io.StringIO()):
+                    settling.main()
 
 
 class SettlingDeck(unittest.TestCase):

@@ -57,40 +57,49 @@ edges after pd is released.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/neeradix.toml`
-on the transistor netlists of `circuits/` with estimated wire loads
-(schematic). Nothing is extracted from a layout yet, and the model is not built
-yet, so its rows are not measured.
+Every figure below comes from one whole `signoff run` of
+`signoff/neeradix.toml` and `signoff/residue_stage.toml` by `.ci/run` on a
+clean clone of commit @COMMIT@ (@DATE@). The residue stage (OTA, CMFB and
+capacitor array) is simulated as the extraction of its drawn layout in every
+bench, and the other blocks as their schematics with estimated wire loads. The
+model is not built yet, so its rows are not measured.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Calibrated error over six DC inputs, typical corner | ≤ 3 LSB | 2.13 LSB | tt | schematic |
-| Calibrated error over six DC inputs, every corner | ≤ 3 LSB | 2.13 LSB | tt (slow 1.00, fast 1.67) | schematic |
-| Calibrated error with mismatch, 3 samples | ≤ 3 LSB | 2.47 LSB | tt, sample 3 | schematic |
-| Active power of the analog blocks | ≤ 3 mW | 0.58 mW | tt | schematic |
-| Wake-up to a conversion within 1 LSB | ≤ 3 µs | 2.67 µs | slow | schematic |
-| Power-down current, five pins | ≤ 2 µA | 0.10 µA | fast, 85 °C | schematic |
-| Residue settling to 0.1% | ≤ 70 ns | 40.4 ns | fast | schematic, not yet extracted |
-| Comparator offset σ, 30 samples | ≤ 5 mV | 2.72 mV | tt | schematic |
-| OTA phase margin, hold and amplify | ≥ 60° | 78.8° | slow | schematic |
-| CMFB phase margin, hold and amplify | ≥ 45° | 83.2° | tt | schematic |
-| Gate-line moves before the top plate opens | 0 | 0 | tt | schematic |
-| Model against transistors | ≤ 2 LSB | not measured | | model not built |
-| SNDR near Nyquist | ≥ 56 dB | not measured | | model not built |
-| SFDR near Nyquist (stretch) | ≥ 68 dB | not measured | | model not built |
-| Logic bench and reset test | 0 | not measured | | bench not built |
-| Routed logic slack and violations | ≥ 0 ns, 0 | not measured | | flow not built |
+@ROWS@
 
-One converter run (calibration, six conversions, power-down and three
-conversions, 61 µs of transient) took 16.8 minutes of CPU time at the slow
-corner when run alone with `signoff sim signoff/neeradix.toml converter
---corner slow --samples 0`, and 22 to 26 minutes each when eight simulations
-shared the machine in the whole run.
+The residue stage itself passes KLayout's and Magic's design rules with no
+error, matches its schematic in LVS, and the planted missing via3 on a summing
+node is caught by LVS.
 
-At tt and fast the six codes lie on a line about 0.4% steeper than the ideal
-one, which makes up most of the 2.1 LSB at tt; at slow it is absent. Runs with
-reltol 1e-4 and 3e-4 gave the same codes, so it is not numerical, and its
-cause has not been found yet.
+## Simulation time
+
+| Run | CPU time |
+|---|---|
+@CPU@
+
+A converter run (calibration, six DC conversions, power-down and three
+conversions, 61 µs of transient) is most of it. Side by side on one machine, a
+run of the first landing took 24.1 CPU minutes at tt and 24.4 at slow, and a
+run of this design @CONVERTER_CPU@. The aim was a third of the first landing's,
+and the benches of a whole run were to stay within about 120 CPU minutes. Both
+are still open (`cpu_budget` in `signoff/pending`), and the three attempts are
+in `doc/failures.rst`.
+
+## Gain slope
+
+The first landing's six codes lay on a line 0.4% steeper than ideal, and
+after the top-plate fix 0.55% shallower. Two causes were found and fixed. The
+20/20 µm top-plate switches to vcm left a share of their channel charge on the
+sampled input that followed the input level, and are now 4/4 µm. The summing
+nodes, which float on the OTA's 0.43 pF of input gate in the gap, carried the
+leaving bank's top_sum charge into the next residue; calibration measured the
+smaller radix (1.918 at ff, 85 °C, 1.71 V), and normalising the weights to full
+scale then shrank every code. The clock generator now shorts the summing nodes
+in each gap where the bank changes (`doc/blocks.rst`). With both fixes the
+calibrated radix is 1.927 and the calibrated error is 0.73 LSB at tt and
+0.53 LSB at ff, 85 °C, 1.71 V (`signoff sim signoff/neeradix.toml converter`,
+single runs before the whole run above).
 
 Everything that is not met or not built yet is listed, with its reason, in
 `signoff/pending`, which CI prints.
@@ -101,17 +110,25 @@ On a fresh machine these two commands do all the set-up and runs:
 
 | Command | What it does |
 |---|---|
-| `make typ` | one calibration, then six DC conversions, power-down and wake-up of the whole converter on transistors at the typical corner |
+| `make typ` | one calibration, then six DC conversions, power-down and wake-up of the whole converter on transistors at the typical corner, and the same at 1.71 V for the row held at that supply |
 | `make test` | the tests of the project's own code: measurements, logic testbench, synthesis check |
 
-Other targets: `make corners` (converter and comparator at tt, slow and fast),
-`make mc` (converter with 3 mismatch samples, comparator with 30), `make synth`
-and `make signoff`.
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make corners` | converter at tt, slow and fast, then the comparator and stage benches |
+| `make mc` | converter with 3 mismatch samples, comparator and stage with 30 |
+| `make crossings` | the shortest bench of each block at the crossing corners of `crossings/`, outside CI |
+| `make layout` | draws the residue stage into `build/layout/residue_stage.gds` |
+| `make pex` | extracts the layout and prints its settling beside the schematic's |
+| `make synth` | synthesis check of the logic |
 
 ## Required tools
 
 ngspice 45 with d_cosim and its Icarus shim, Icarus Verilog, Yosys with
-read_slang, python3, make and patch, and the sky130A PDK under `$PDK_ROOT`.
+read_slang, Magic, Netgen, KLayout with its Python module under `$PYTHON_EXE`,
+python3, make and patch, and the sky130A PDK under `$PDK_ROOT`.
 
 The sign-off command `signoff` is required. It runs every bench at the typical,
 slow and fast corners, with mismatch samples where a row asks for them, and
@@ -128,4 +145,6 @@ listed in `signoff/pending`.
 | `bench/` | testbenches, their stimulus and measurement scripts |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurements, the logic testbench and the planted faults |
-| `doc/` | block ports, design review and design failures |
+| `layout/` | the residue stage's layout script and its picture's generator |
+| `crossings/` | the crossing corners, run by `make crossings` outside CI |
+| `doc/` | block ports, design review, design failures and the layout picture |
