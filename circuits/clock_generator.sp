@@ -138,11 +138,15 @@ xcm2_b_p cm2_b cm2 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872
 * the summing nodes, and ends a latch window before the lines close. It stays
 * low after a hold, because the holding bank amplifies next on the same summing
 * nodes and takes back the charge that its own top_sum gates left there. The
-* held controls still hold the last cycle until the latch window opens.
+* held controls still hold the last cycle until the latch window opens. The
+* held nodes float in power-down, so running cuts this gate's pull-down and
+* holds its output high, or a mid-rail held node draws 2 uA through it.
 xhold_none_na1 hold_none held_a_top_sum hold_mid_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhold_none_na2 hold_mid_a held_a_cs_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_none_na2 hold_mid_a held_a_cs_out hold_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_none_nb1 hold_none held_b_top_sum hold_mid_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhold_none_nb2 hold_mid_b held_b_cs_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_none_nb2 hold_mid_b held_b_cs_out hold_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_none_nf hold_foot running vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhold_none_pr hold_none running vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_none_pa1 hold_top held_a_top_sum vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhold_none_pa2 hold_top held_a_cs_out vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xhold_none_pb1 hold_none held_b_top_sum hold_top vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

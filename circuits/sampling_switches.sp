@@ -119,7 +119,9 @@ xp_ota_reset_out outp ota_reset_b outn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.
 * In the gap the summing nodes float on the OTA's 0.43 pF of input gate, which
 * kept the leaving bank's top_sum charge and passed it to the next residue: 0.5%
 * of the residue at ff, 85 C and 1.71 V. The short equalises them before the
-* next bank arrives. It is symmetric, so its own charge is common mode.
+* next bank arrives. It also clears the OTA offset's charge on that gate, so
+* each amplify adds about 1.5 times the OTA offset to its residue, which
+* calibration removes and the redundancy covers.
 xn_sum_short sump sum_short sumn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp_sum_short sump sum_short_b sumn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -137,6 +137,21 @@ Sampling switches and residue stage
        can't see it.
      - The short stays off in the gap after a hold, which the clock generator
        reads from its held top_sum and cs_out controls.
+   * - A whole sign-off run read 2.06 µA of power-down current at tt with
+       clk running, and the planted bias fault could no longer be told apart.
+     - The clock generator's new hold detection gate takes the held
+       controls, which float in power-down, and a mid-rail input drew current
+       through it.
+     - running cuts the gate's pull-down and holds its output high.
+   * - With the summing-node short, the offsets that each bank adds to the
+       residue reached 15.2 and 15.4 mV at 3σ over 30 samples against the
+       15.5 mV rows, where they were 9 mV without it. A 2 µm short gave 15.1
+       and 15.3 mV.
+     - The short also clears the OTA offset's charge on its input gate, so
+       each amplify adds about 1.5 times the OTA offset to its residue.
+     - Not fixed. The rows are met, calibration removes these offsets, and
+       with the comparator's 7.7 mV at 3σ, added in quadrature, they stay inside the 21 mV
+       redundancy. The 4 µm short is kept for its faster equalising at slow.
    * - The stage bench with straight-ramp gate lines showed a hold gain of
        0.99984 where the whole converter had 1.0100.
      - Its 0.4 ns ramps were simultaneous and slower than the clock
