@@ -230,7 +230,7 @@ Early gate-line moves              0           0                       every cor
 Stale lines at the 3.9 ns budget   0           0                       every corner
 Latch closing after clk                        4.33 ns                 fast_passives_high
 Short clearance to top_sum                     0.42 ns                 fast_passives_high
-Comparator offset, no mismatch                 0.44 µV                 slow
+Comparator offset, no mismatch                 0.41 µV                 slow
 =================================  ==========  ======================  =========
 
 The stage bench's settling is read at a 0.5 ns step, which reads about 1.5 ns

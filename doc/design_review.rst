@@ -36,7 +36,8 @@ Serious findings
      - Bench converter (``wake_us``). Bench wake wakes the stage with the
        CMFB capacitors started at 0 V, at vdda and across the rails, and
        holds its first conversion to 1 LSB of the next at every corner (row
-       ``wake_cmfb_start``).
+       ``wake_cmfb_start``): 0.018 LSB at worst in the sign-off run and
+       0.026 LSB at the crossings.
    * - R3
      - At ss, −40 °C and 1.71 V a standard nfet passing 0.9 V is almost off,
        so the mid-rail switches and the input pair lose their headroom.
@@ -45,7 +46,8 @@ Serious findings
      - Bench switches sweeps every switch of the sampling network from 0.55
        to 1.25 V at every corner and holds its time constant on what it
        drives to the settling budget: 2 ns in the residue's path, 5 ns at vcm
-       (rows ``switch_loop_tau`` and ``switch_vcm_tau``).
+       (rows ``switch_loop_tau`` and ``switch_vcm_tau``): 0.65 and 2.68 ns
+       at slow, and 0.75 ns at ss, −40 °C, 1.89 V.
    * - R4
      - With no rst_n at the chip instantiation the logic stayed unknown, and
        with pd low from time zero calibration never started. Unnormalised

@@ -112,8 +112,9 @@ Sampling switches and residue stage
        plates at a 0.2988 V input. Calibration normalises the weights to full
        scale and can't see the sampled input's gain.
      - Top-plate switches of 4/4 µm. The settling bench holds the gain to
-       0.9995 to 1.0006 at the three corners and at ff, 85 °C, 1.71 V (row
-       ``hold_gain``), and the converter at that crossing is a row of its own.
+       0.9992 to 0.9998 at the three corners in the whole sign-off run and
+       0.9998 at ff, 85 °C, 1.71 V (row ``hold_gain``), and the converter at
+       that crossing is a row of its own.
    * - With the top-plate switches cut, the six codes still lay on a line
        0.55% shallower than ideal at tt (2.87 LSB) and 0.76% at ff, 85 °C,
        1.71 V (3.87 LSB). Calibration measured a radix of 1.918, where the

@@ -59,14 +59,41 @@ edges after pd is released.
 
 Every figure below comes from one whole `signoff run` of
 `signoff/neeradix.toml` and `signoff/residue_stage.toml` by `.ci/run` on a
-clean clone of commit @COMMIT@ (@DATE@). The residue stage (OTA, CMFB and
-capacitor array) is simulated as the extraction of its drawn layout in every
-bench, and the other blocks as their schematics with estimated wire loads. The
-model is not built yet, so its rows are not measured.
+clean clone of commit 9ec142d, which ended in `SIGNOFF OPEN` for
+`signoff/neeradix.toml` and `SIGNOFF PASS` for `signoff/residue_stage.toml`.
+"Drawn stage" means that the residue stage (OTA, CMFB and capacitor array) was
+simulated as the extraction of its drawn layout, and the other blocks as their
+schematics with estimated wire loads. The model is not built yet, so its rows
+are not measured.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-@ROWS@
+| Calibrated error over six DC inputs, typical corner | ≤ 3 LSB | 0.73 LSB | tt | drawn stage |
+| Calibrated error over six DC inputs, every corner | ≤ 3 LSB | 1.33 LSB | slow (tt 0.73, fast 0.73) | drawn stage |
+| Calibrated error with mismatch, 3 samples | ≤ 3 LSB | 0.67 LSB | tt, sample 3 | drawn stage |
+| Calibrated error at ff, 85 °C, 1.71 V (own row) | ≤ 3 LSB | 0.53 LSB | fast at 1.71 V | drawn stage |
+| Active power of the analog blocks | ≤ 3 mW | 0.74 mW | tt | drawn stage |
+| Wake-up to a conversion within 1 LSB | ≤ 3 µs | 2.67 µs | tt | drawn stage |
+| Power-down current, five pins | ≤ 2 µA | 0.12 µA | fast | drawn stage |
+| Residue settling to 0.1%, whole macro | ≤ 70 ns | 49.6 ns | slow | drawn stage |
+| Residue settling to 0.1%, stage alone | ≤ 70 ns | 50.5 ns | fast | extracted |
+| Stage settling with mismatch, 30 samples (own row) | ≤ 70 ns | 50.2 ns | tt, sample 28 | drawn stage |
+| Hold gain with the clock generator's edges (own row) | 0.999 to 1.001 | 0.99916 | slow | drawn stage |
+| Input offset, 3σ of 30 samples (own row) | ±20 mV | 7.8 mV | tt | drawn stage |
+| Offset each bank adds to the residue, 3σ of 30 samples (own rows) | ±15.5 mV | 15.2 mV (A), 15.4 mV (B) | tt | drawn stage |
+| Comparator offset σ, 30 samples | ≤ 5 mV | 2.55 mV | tt | schematic |
+| OTA phase margin, hold and amplify | ≥ 60° | 82.1° | fast | drawn stage |
+| CMFB phase margin, hold and amplify | ≥ 45° | 83.9° | fast | drawn stage |
+| OTA gain at the swing ends, hold and amplify (own row) | ≥ 66 dB | 69.2 dB | fast | drawn stage |
+| Switch time constant, residue's loop and input (own row) | ≤ 2 ns | 0.65 ns | slow | schematic |
+| Switch time constant at vcm (own row) | ≤ 5 ns | 2.68 ns | slow | schematic |
+| Gate-line moves before the top plate opens, stale lines at the 3.9 ns budget, short overlaps (own rows) | 0 | 0 | every corner | drawn stage |
+| Wake-up with the CMFB capacitors at 0 V, vdda or across the rails (own row) | ≤ 1 LSB | 0.018 LSB | fast | drawn stage |
+| Model against transistors | ≤ 2 LSB | not measured | | model not built |
+| SNDR near Nyquist | ≥ 56 dB | not measured | | model not built |
+| SFDR near Nyquist (stretch) | ≥ 68 dB | not measured | | model not built |
+| Logic bench and reset test | 0 | not measured | | bench not built |
+| Routed logic slack and violations | ≥ 0 ns, 0 | not measured | | flow not built |
 
 The residue stage itself passes KLayout's and Magic's design rules with no
 error, matches its schematic in LVS, and the planted missing via3 on a summing
@@ -76,12 +103,17 @@ node is caught by LVS.
 
 | Run | CPU time |
 |---|---|
-@CPU@
+| `signoff/neeradix.toml`, 8 cores | 214.0 CPU minutes, 30.1 minutes of wall time |
+| `signoff/residue_stage.toml`, 8 cores | 1.7 CPU minutes, 0.6 minutes of wall time |
+| Whole `.ci/run`, tests included | 215.7 CPU minutes of sign-off, 31.1 minutes of wall time |
+| Seven converter runs in that run | 19.9 to 23.6 CPU minutes each, 151 in all |
 
 A converter run (calibration, six DC conversions, power-down and three
 conversions, 61 µs of transient) is most of it. Side by side on one machine, a
 run of the first landing took 24.1 CPU minutes at tt and 24.4 at slow, and a
-run of this design @CONVERTER_CPU@. The aim was a third of the first landing's,
+run of the design before the summing-node short 13.9 and 16.1, which is 0.58 and
+0.66 of them. The short added 24 transistors to the clock generator and
+sampling switches. The aim was a third of the first landing's,
 and the benches of a whole run were to stay within about 120 CPU minutes. Both
 are still open (`cpu_budget` in `signoff/pending`), and the three attempts are
 in `doc/failures.rst`.
@@ -89,17 +121,18 @@ in `doc/failures.rst`.
 ## Gain slope
 
 The first landing's six codes lay on a line 0.4% steeper than ideal, and
-after the top-plate fix 0.55% shallower. Two causes were found and fixed. The
+after the first fix 0.55% shallower. Two causes were found and fixed. The
 20/20 µm top-plate switches to vcm left a share of their channel charge on the
 sampled input that followed the input level, and are now 4/4 µm. The summing
 nodes, which float on the OTA's 0.43 pF of input gate in the gap, carried the
-leaving bank's top_sum charge into the next residue; calibration measured the
+leaving bank's top_sum charge into the next residue. Calibration measured the
 smaller radix (1.918 at ff, 85 °C, 1.71 V), and normalising the weights to full
 scale then shrank every code. The clock generator now shorts the summing nodes
 in each gap where the bank changes (`doc/blocks.rst`). With both fixes the
-calibrated radix is 1.927 and the calibrated error is 0.73 LSB at tt and
-0.53 LSB at ff, 85 °C, 1.71 V (`signoff sim signoff/neeradix.toml converter`,
-single runs before the whole run above).
+calibrated radix is 1.927, and the calibrated error in the run above is
+0.73 LSB at tt and 0.53 LSB at ff, 85 °C, 1.71 V. What remains of the slope
+at slow (1.33 LSB) is the OTA's finite gain in the hold and in the
+normalisation, as budgeted in the design review.
 
 Everything that is not met or not built yet is listed, with its reason, in
 `signoff/pending`, which CI prints.
