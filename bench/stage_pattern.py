@@ -116,32 +116,22 @@ def level_points(sequence, flag, delay):
     return points
 
 
-def pulse_points(sequence, rise, fall):
-    """(time, level) of a line high from `rise` to `fall` after each edge, in every running cycle."""
+def pulse_points(sequence, rise, fall, after_hold=True):
+    """(time, level) of a line high from `rise` to `fall` after each edge, in
+    every running cycle, or only where no hold came before with `after_hold`
+    false."""
     points = [(0.0, 0)]
     for cycle, each in enumerate(sequence):
-        if not each.power_down:
-            start = edge(cycle)
-            points += [(start + rise, 0), (start + rise + RAMP, 1), (start + fall, 1), (start + fall + RAMP, 0)]
+        if each.power_down or not after_hold and (cycle == 0 or held(sequence[cycle - 1])):
+            continue
+        start = edge(cycle)
+        points += [(start + rise, 0), (start + rise + RAMP, 1), (start + fall, 1), (start + fall + RAMP, 0)]
     return points
 
 
 def held(cycle):
     """A bank was on the summing nodes with both plates on the output."""
     return any({f"{bank}_top_sum", f"{bank}_cs_out"} <= cycle.controls for bank in "ab")
-
-
-def short_points(sequence):
-    """(time, level) of the summing-node short: inside each gap, after the
-    top_sum lines open and before the lines close, except after a hold."""
-    points = [(0.0, 0)]
-    for cycle in range(1, len(sequence)):
-        if sequence[cycle].power_down or held(sequence[cycle - 1]):
-            continue
-        start = edge(cycle)
-        points += [(start + SHORT_START, 0), (start + SHORT_START + RAMP, 1),
-                   (start + SHORT_END, 1), (start + SHORT_END + RAMP, 0)]
-    return points
 
 
 def pwl(points, high, low="0"):
@@ -167,7 +157,7 @@ def write(path, sequence, time_step):
         line_pair(lines, name, line_points(name, delay, sequence))
 
     # Summing-node short
-    line_pair(lines, "sum_short", short_points(sequence))
+    line_pair(lines, "sum_short", pulse_points(sequence, SHORT_START, SHORT_END, after_hold=False))
 
     # Strobe from the falling edge to the next main phase, CMFB phases
     half = PERIOD / 2

@@ -303,6 +303,17 @@ Converter testbench
        identical codes and weights, but needs the project's own extracted
        netlist and a mismatch check, and still lands near 10.5 minutes. The
        run stays open in the pending list.
+   * - The comparator bench's strobe came from the fourth delay stage through
+       a NAND gate and two buffers.
+     - The bench copies the clock generator's strobe path, and the copy was
+       not updated when the ramp chain replaced the delay line.
+     - The bench takes the clock gate, the first two ramp stages and the
+       strobe NOR gate at the clock generator's sizes.
+   * - The settling and power-down benches ran at trtol 1 without saying so.
+     - ngspice lowers trtol when XSPICE parts are present, as in the
+       converter run.
+     - Both set ``xtrtol=7``, which also cut their CPU time, with the same
+       figures.
    * - The converter stimulus held pd for 1.95 µs instead of 2 µs.
      - ``int(2e-6 / period)`` truncated 11.9999 to 11 cycles.
      - The release is the first rising edge at least 2 µs after pd rises; a
