@@ -24,6 +24,22 @@ MAX_STEP = 20e-9
 # sampling edge that ends cycle 0.
 LATENCY_CYCLES = 11
 
+# Logic delay at each corner: the logic's 3.9 ns budget from the clk pin to
+# the gap latch input, less the input cell and output drive that the deck
+# already models (arrival with no logic delay in the timing bench: 1.36 ns at
+# tt, 1.44 ns at slow, 1.32 ns at fast). The typical corner runs with no
+# delay, so that both ends of the logic's delay are simulated.
+BUDGET = 3.9e-9
+DRIVE_ARRIVAL = {"slow": 1.44e-9, "fast": 1.32e-9}
+
+
+def logic_delay(corner):
+    """Co-simulated logic delay for a corner, in seconds."""
+    if corner in DRIVE_ARRIVAL:
+        return BUDGET - DRIVE_ARRIVAL[corner]
+    return 1e-12
+
+
 # Reset release, then calibration with cal_avg = 0 (222 cycles) and four spare.
 RESET_CYCLES = 2
 CALIBRATION_CYCLES = 226
@@ -84,7 +100,9 @@ def step_points(steps, level):
 
 def prepare(folder):
     times = schedule()
-    lines = ["* Converter stimulus", ".param logic_delay=1p"]
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    delay = logic_delay(corner)
+    lines = ["* Converter stimulus", f".param logic_delay={delay:.4g}"]
 
     # Loosen reltol from the configuration's 1e-4 to 3e-4 for this long run:
     # residues moved by less than 0.8 mV by the third amplify, and the run
@@ -130,6 +148,7 @@ def prepare(folder):
         handle.write("\n".join(lines) + "\n")
     with open(os.path.join(folder, "schedule.json"), "w") as handle:
         json.dump(times, handle, indent=1)
+    print(f"logic delay at {corner}: {delay * 1e9:.3f} ns")
     print(f"stimulus written, run ends at {times['end'] * 1e6:.2f} us")
 
 
@@ -186,6 +205,8 @@ def analyse(folder):
     for volts, value, error in errors:
         print(f"input {volts:+.3f} V gives code {value}, {error:+.2f} LSB")
     worst = measure.worst_error(errors)
+    with open(os.path.join(folder, "transistor_codes.json"), "w") as handle:
+        json.dump(errors, handle)
 
     # Wake-up against the last conversion before power-down
     reference = before[-1][1]
@@ -203,16 +224,29 @@ def analyse(folder):
     print(f"output_common_mode_mv = {common_mode * 1e3:.3f}")
 
 
+def compare(folder):
+    """Model codes against the transistor codes on each input."""
+    with open(os.path.join(folder, "transistor_codes.json")) as handle:
+        errors = [tuple(row) for row in json.load(handle)]
+    model = measure.read_model_codes(os.path.join(folder, "model.log"))
+    differences = measure.model_differences(errors, model)
+    for volts, transistor, value, difference in differences:
+        print(f"input {volts:+.3f} V: transistors {transistor}, model {value}, {difference:+d} LSB")
+    print(f"model_error_lsb = {measure.worst_difference(differences):.3f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("step", choices=["prepare", "analyse"])
+    parser.add_argument("step", choices=["prepare", "analyse", "compare"])
     parser.add_argument("folder")
     arguments = parser.parse_args()
     try:
         if arguments.step == "prepare":
             prepare(arguments.folder)
-        else:
+        elif arguments.step == "analyse":
             analyse(arguments.folder)
+        else:
+            compare(arguments.folder)
     except (measure.MeasureError, OSError, ValueError, KeyError) as error:
         print(f"converter: {error}", file=sys.stderr)
         sys.exit(1)

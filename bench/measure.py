@@ -136,6 +136,59 @@ def worst_error(errors):
     return max(abs(error) for _, _, error in errors)
 
 
+def read_model_codes(path):
+    """Codes of the model's DC run, {input volts: code}, from lines
+    'model input VOLTS code CODE' ended by 'model done'."""
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    codes = {}
+    done = False
+    with handle:
+        for line in handle:
+            fields = line.split()
+            if fields[:2] == ["model", "done"]:
+                done = True
+            elif fields[:2] == ["model", "input"]:
+                if len(fields) != 5 or fields[3] != "code":
+                    raise MeasureError(f"garbled model line: {line.strip()}")
+                try:
+                    volts, code = float(fields[2]), int(fields[4])
+                except ValueError:
+                    raise MeasureError(f"garbled model line: {line.strip()}")
+                if not 0 <= code <= 1023:
+                    raise MeasureError(f"model code out of range: {line.strip()}")
+                codes[round(volts, 6)] = code
+    if not done:
+        raise MeasureError(f"{path} does not end its run with 'model done'")
+    if not codes:
+        raise MeasureError(f"{path} has no model codes")
+    return codes
+
+
+def model_differences(errors, model):
+    """Model code less transistor code for each conversion, as (input volts,
+    transistor code, model code, difference). `errors` is the list that
+    conversion_errors returns; every input must have a model code."""
+    if not errors:
+        raise MeasureError("no transistor conversions")
+    result = []
+    for volts, code, _ in errors:
+        key = round(volts, 6)
+        if key not in model:
+            raise MeasureError(f"the model did not convert {volts:+.3f} V")
+        result.append((volts, code, model[key], model[key] - code))
+    return result
+
+
+def worst_difference(differences):
+    """Largest absolute model difference in LSB."""
+    if not differences:
+        raise MeasureError("no model differences")
+    return max(abs(difference) for *_, difference in differences)
+
+
 def wake_time(codes, release, reference, tolerance=1.0):
     """Time from `release` to the first valid whose code is within `tolerance`
     LSB of `reference`. Returns (seconds, True), or, when no code after the

@@ -87,5 +87,30 @@ class Prepare(unittest.TestCase):
         self.assertIn(f"{times['end']:.6g}", text)
 
 
+class LogicDelay(unittest.TestCase):
+    def test_slow_and_fast_reach_the_budget(self):
+        # The latest control then reaches its latch 3.9 ns after the clk pin
+        self.assertAlmostEqual(converter.logic_delay("slow") + 1.44e-9, 3.9e-9, delta=1e-15)
+        self.assertAlmostEqual(converter.logic_delay("fast") + 1.32e-9, 3.9e-9, delta=1e-15)
+
+    def test_typical_runs_without_delay(self):
+        self.assertLess(converter.logic_delay("tt"), 1e-11)
+
+    def test_delay_written_into_the_stimulus(self):
+        previous = os.environ.get("SIGNOFF_CORNER")
+        os.environ["SIGNOFF_CORNER"] = "slow"
+        try:
+            with tempfile.TemporaryDirectory() as folder:
+                converter.prepare(folder)
+                with open(os.path.join(folder, "stimulus.spice")) as handle:
+                    text = handle.read()
+        finally:
+            if previous is None:
+                del os.environ["SIGNOFF_CORNER"]
+            else:
+                os.environ["SIGNOFF_CORNER"] = previous
+        self.assertIn(".param logic_delay=2.46e-09", text)
+
+
 if __name__ == "__main__":
     unittest.main(verbosity=2)

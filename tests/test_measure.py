@@ -131,6 +131,46 @@ class ConversionErrors(unittest.TestCase):
             measure.worst_error([])
 
 
+class ModelDifferences(FileTestCase):
+    ERRORS = [(-0.55, 43, 0.3), (0.07, 572, -0.2), (0.56, 990, 0.1)]
+
+    def write_run(self, lines):
+        return self.write("\n".join(lines) + "\n")
+
+    def test_reads_codes_and_takes_the_signed_difference(self):
+        path = self.write_run(["model input -0.550 code 44", "model input 0.070 code 572",
+                               "model input 0.560 code 988", "model done"])
+        model = measure.read_model_codes(path)
+        differences = measure.model_differences(self.ERRORS, model)
+        self.assertEqual([difference for *_, difference in differences], [1, 0, -2])
+        self.assertEqual(measure.worst_difference(differences), 2)
+
+    def test_worst_in_both_orders(self):
+        low = (-0.55, 43, 44, 1)
+        high = (0.56, 990, 987, -3)
+        self.assertEqual(measure.worst_difference([low, high]), 3)
+        self.assertEqual(measure.worst_difference([high, low]), 3)
+
+    def test_missing_input_fails(self):
+        path = self.write_run(["model input -0.550 code 44", "model input 0.560 code 988", "model done"])
+        with self.assertRaises(MeasureError):
+            measure.model_differences(self.ERRORS, measure.read_model_codes(path))
+
+    def test_unfinished_run_fails(self):
+        path = self.write_run(["model input -0.550 code 44"])
+        with self.assertRaises(MeasureError):
+            measure.read_model_codes(path)
+
+    def test_garbled_line_fails(self):
+        path = self.write_run(["model input -0.550 code x4", "model done"])
+        with self.assertRaises(MeasureError):
+            measure.read_model_codes(path)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.read_model_codes(os.path.join(os.path.dirname(self.write("")), "absent-model.log"))
+
+
 class WakeTime(unittest.TestCase):
     def test_first_close_code(self):
         codes = [(1e-6, 990), (5e-6, 960), (6e-6, 992), (7e-6, 991), (9e-6, 990)]
