@@ -28,6 +28,11 @@ $(PATTERN): bench/patterns/settling_pattern.sv
 typ: logic
 	signoff sim $(CONFIG) converter --corner tt --samples 0
 
+# Self-checking bench around the real-number model, with the reset test
+.PHONY: model
+model:
+	signoff sim $(CONFIG) logic --corner tt --samples 0
+
 # Converter, comparator and stage at every corner
 corners: logic
 	signoff sim $(CONFIG) converter --corner tt,slow,fast --samples 0

@@ -249,6 +249,28 @@ Logic
      - One wrong D(14) averages below one register step.
      - A cal_avg = 0 case with pd just before the last strobe.
 
+Real-number model
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A model testbench run with an unknown case name went on into the first
+       case and exited with status 0.
+     - Icarus 13 compiles a ``case`` statement on a string into a comparison
+       that fails at run time with ``VVP ERROR: %cmp/u operand width
+       mismatch``, which does not stop the run.
+     - The case is chosen with an if chain, and the bench's summary treats any
+       ``VVP ERROR`` line as a crash.
+   * - vvp crashed at start-up (status 139) before any case ran.
+     - The sweep task filled a queue of reals and walked it with ``foreach``,
+       ``continue`` and ``size()``.
+     - A fixed-size array and a counted loop.
+
 Converter testbench
 -------------------
 
