@@ -45,6 +45,16 @@ run noise model_tb.vvp +case=noise +noise_rms=2.34375e-3
 # Reset test
 run reset reset_tb.vvp
 
+# Refuse a garbled parameter
+echo "logic: running garbled_parameter"
+missed=1
+if ! vvp -n "$folder/model_tb.vvp" +case=typical +radix_a=1.9x > "$folder/garbled_parameter.out" 2>&1 \
+    && grep -q "+radix_a=1.9x is not a number" "$folder/garbled_parameter.out"; then
+    missed=0
+fi
+echo "$([ $missed -eq 0 ] && echo PASS || echo FAIL): the model stops on +radix_a=1.9x"
+printf 'failures = %d\nmodel testbench done\n' "$missed" > "$folder/garbled_parameter.log"
+
 # Figures
 python3 "$root/bench/logic/summary.py" "$folder" typical offset_positive offset_negative powerdown mismatch \
-    noise reset:reset
+    noise garbled_parameter reset:reset

@@ -124,32 +124,34 @@ bench prints ``failures`` (row ``logic_bench``) and ``unknown_outputs``
 (row ``logic_reset``), and exits non-zero when a testbench does not build,
 crashes or does not finish.
 
-===============  ============================================================
-Case             What is checked
-===============  ============================================================
-typical          power-on with pd low from time zero, no valid before
-                 calibration, then 129 DC inputs from −0.595 to 0.595 V
-                 within 2.5 LSB of 512 + v/LSB
-offset_positive  the same with input_offset = +7.8 mV (3σ of the stage
-                 mismatch run), ±0.598 V within 2.5 LSB, and no residue
-                 reaching the OTA's swing
-offset_negative  the same with −7.8 mV
-powerdown        noise off: pd at five points of calibration gives the
-                 weights of an uninterrupted calibration, and power-on in
-                 power-down too. pd in cycle 5 and in cycle 11 gives no
-                 valid, and after release the first valid comes within 16
-                 edges with the steady code. The weights are unchanged
-                 at the end.
-mismatch         radix 1.915 and 1.94, bank offsets ±6 mV, comparator offset
-                 9 mV and input offset 3 mV, DC inputs within 2.5 LSB
-noise            noise_rms = 2 LSB: the spread of 128 codes of one input
-                 within 20% of the noise and rounding
-reset            models powered on with pd low and with pd high, and the
-                 bare logic with an rst_n pulse: code, valid, the controls,
-                 pd_analog, cmfb_reset and calibrated are checked after
-                 every clock edge. The check must see the bare logic's
-                 outputs as unknown before its reset.
-===============  ============================================================
+=================  ==========================================================
+Case               What is checked
+=================  ==========================================================
+typical            power-on with pd low from time zero, no valid before
+                   calibration, then 129 DC inputs from −0.595 to 0.595 V
+                   within 2.5 LSB of 512 + v/LSB
+offset_positive    the same with input_offset = +7.8 mV (3σ of the stage
+                   mismatch run), ±0.598 V within 2.5 LSB, and no residue
+                   reaching the OTA's swing
+offset_negative    the same with −7.8 mV
+powerdown          noise off: pd at five points of calibration gives the
+                   weights of an uninterrupted calibration, and power-on in
+                   power-down too. pd in cycle 5 and in cycle 11 gives no
+                   valid, and after release the first valid comes within 16
+                   edges with the steady code. The weights are unchanged
+                   at the end.
+mismatch           radix 1.915 and 1.94, bank offsets ±6 mV, comparator
+                   offset 9 mV and input offset 3 mV, DC inputs within
+                   2.5 LSB
+noise              noise_rms = 2 LSB: the spread of 128 codes of one input
+                   within 20% of the noise and rounding
+garbled_parameter  the model must stop on ``+radix_a=1.9x``
+reset              models powered on with pd low and with pd high, and the
+                   bare logic with an rst_n pulse: code, valid, the
+                   controls, pd_analog, cmfb_reset and calibrated are
+                   checked after every clock edge. The check must see the
+                   bare logic's outputs as unknown before its reset.
+=================  ==========================================================
 
 The 2.5 LSB tolerance is the sum of the quantization after eleven decisions
 and rounding (0.89 LSB), the full-scale error of the sampling gain and of the

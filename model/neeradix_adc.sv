@@ -1,24 +1,8 @@
 // neeradix real-number model
 //
-// The stage parameters are read as plusargs (+NAME=VALUE, SI units). Each
-// default is a typical figure of the transistor stage:
-//   ota_gain 2818 (69 dB), the OTA gain at the swing ends in the README's
-//     results, whose worst reading is 69.2 dB
-//   radix_a, radix_b 1.9283, the calibrated closed-loop radix of 1.927 in
-//     the README's gain slope section, solved for the open-loop ratio at 69 dB
-//   dac_a, dac_b 0.5756 V, (radix - 1) Vr with Vr = 0.62 V
-//   sampling_gain 0.9995, the hold gain of 0.99916 in the README's results
-//     times (1 + 1/ota_gain)
-//   settling_error 2e-5, an exponential tail that reaches 0.1% at 50 ns
-//     (the settling row's reading) and is strobed 78 ns after its step
-//   noise_rms 250 uV, the input-referred noise budget of the architecture,
-//     itself an estimate from .noise, because the devices of a transient
-//     run are silent
-//   switch_a3 0, input_offset 0, threshold_a, threshold_b 0 and
-//     comparator_offset 0, as no mismatch is drawn at the typical corner
-//   seed 1
-// The noise is one seeded Gaussian draw per sampling of the input, so a run
-// repeats exactly for a given seed.
+// The input-referred noise is an estimate from .noise, because the devices
+// of a transient run are silent. It enters as one seeded Gaussian draw per
+// sampling of the input, so a run repeats exactly for a given seed.
 
 `timescale 1ns/1ps
 
@@ -75,6 +59,22 @@ module neeradix_adc #(
         return value;
     endfunction
 
+    // Read the stage parameters
+    // Each default is a typical figure of the transistor stage:
+    //   ota_gain 2818 (69 dB), the OTA gain at the swing ends in the
+    //     README's results, whose worst reading is 69.2 dB
+    //   radix_a, radix_b 1.9283, the calibrated closed-loop radix of 1.927
+    //     in the README's gain slope section, solved for the open-loop
+    //     ratio at 69 dB
+    //   dac_a, dac_b 0.5756 V, (radix - 1) Vr with Vr = 0.62 V
+    //   sampling_gain 0.9995, the hold gain of 0.99916 in the README's
+    //     results times (1 + 1/ota_gain)
+    //   settling_error 2e-5, an exponential tail that reaches 0.1% at 50 ns
+    //     (the settling row's reading) and is strobed 78 ns after its step
+    //   noise_rms 250 uV, the architecture's input-referred noise budget
+    //   switch_a3 0, as no block figure exists yet
+    //   input_offset, threshold_a, threshold_b and comparator_offset 0, as
+    //     no mismatch is drawn at the typical corner
     initial begin
         ota_gain          = real_argument("ota_gain", 2818.0);
         sampling_gain     = real_argument("sampling_gain", 0.9995);

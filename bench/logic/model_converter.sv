@@ -1,8 +1,4 @@
 // Model converter run on DC inputs
-//
-// The inputs come from +inputs=FILE (one differential voltage a line, #
-// for comments), or are the converter bench's six. The stage parameters are
-// the model's own plusargs.
 
 `timescale 1ns/1ps
 
@@ -28,7 +24,9 @@ module model_converter;
 
     real inputs [$];
 
-    // Read the inputs, failing on any line that is not one number
+    // Read the inputs
+    // +inputs=FILE gives one differential voltage a line, with # for
+    // comments. Without it the inputs are the converter bench's six.
     task automatic read_inputs();
         string path, line, rest;
         int    file, count;
