@@ -148,6 +148,9 @@ def prepare(folder):
         handle.write("\n".join(lines) + "\n")
     with open(os.path.join(folder, "schedule.json"), "w") as handle:
         json.dump(times, handle, indent=1)
+    with open(os.path.join(folder, "model_inputs.txt"), "w") as handle:
+        handle.write("# Differential inputs of the converter run, V\n")
+        handle.write("".join(f"{volts}\n" for volts in INPUTS))
     print(f"logic delay at {corner}: {delay * 1e9:.3f} ns")
     print(f"stimulus written, run ends at {times['end'] * 1e6:.2f} us")
 
