@@ -9,7 +9,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 LOGIC := build/logic/neeradix_cosim.vvp
 PATTERN := build/logic/settling_pattern.vvp
 
-.PHONY: all logic typ corners mc crossings test synth signoff layout pex clean
+.PHONY: all logic typ corners mc crossings test synth signoff layout pex spectrum plots clean
 
 all: logic
 
@@ -79,6 +79,20 @@ pex: layout
 	tr , ' ' < build/pex/settling.txt; \
 	if grep -q missing build/pex/settling.txt; then status=1; fi; \
 	exit $$status
+
+# Long calibrated sine records on the model at each corner, outside CI
+# Each corner simulates its own model parameters first. The records run two
+# corners at a time.
+SPECTRUM_CORNERS ?= tt,slow,fast
+PLOT_PYTHON ?= /usr/bin/python3
+
+spectrum: logic layout
+	NEERADIX_RECORD=long signoff sim $(CONFIG) spectrum --corner $(SPECTRUM_CORNERS) --samples 0 -j 2 --out build/spectrum
+	python3 bench/spectrum.py report build/spectrum/spec/spectrum doc/spectrum_results.txt "make spectrum"
+
+# Plots of the long records
+plots:
+	$(PLOT_PYTHON) doc/plots.py build/spectrum/spec/spectrum doc
 
 # Whole sign-off
 signoff: logic

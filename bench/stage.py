@@ -76,25 +76,36 @@ def stage_figures(settled, hold_input=pattern.HOLD_INPUT):
     return figures
 
 
+def measurements(path):
+    """Settling of each large step and the stage figures from a residue file.
+
+    Returns ([(cycle, seconds, step, strobe error)], figures).
+    """
+    rows = measure.read_table(path, 2)
+    times = [row[0] for row in rows]
+    residue = [row[1] for row in rows]
+
+    # Settling of each large step
+    settling = []
+    for cycle in SETTLED_CYCLES:
+        start = pattern.edge(cycle)
+        strobe = start + pattern.PERIOD / 2
+        seconds, step, error = measure.cycle_settling(times, residue, start, strobe, settled_at(cycle), 1e-3)
+        settling.append((cycle, seconds, step, error))
+
+    # Stage figures
+    settled = {cycle: measure.interpolate(times, residue, settled_at(cycle)) for cycle in HOLDS + AMPLIFY_A + AMPLIFY_B + AMPLIFY_LAST}
+    return settling, stage_figures(settled)
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        rows = measure.read_table(os.path.join(folder, "stage.txt"), 2)
-        times = [row[0] for row in rows]
-        residue = [row[1] for row in rows]
-
-        # Settling of each large step
-        for cycle in SETTLED_CYCLES:
-            start = pattern.edge(cycle)
-            strobe = start + pattern.PERIOD / 2
-            seconds, step, error = measure.cycle_settling(times, residue, start, strobe, settled_at(cycle), 1e-3)
+        settling, figures = measurements(os.path.join(folder, "stage.txt"))
+        for cycle, seconds, step, error in settling:
             print(f"cycle {cycle}: step {step * 1e3:.1f} mV")
             print(f"settle_ns = {seconds * 1e9:.3f}")
             print(f"strobe_error_pct = {error * 100:.4f}")
-
-        # Stage figures
-        settled = {cycle: measure.interpolate(times, residue, settled_at(cycle)) for cycle in HOLDS + AMPLIFY_A + AMPLIFY_B + AMPLIFY_LAST}
-        figures = stage_figures(settled)
         print(f"hold_gain = {figures['hold_gain']:.5f}")
         print(f"radix_a = {figures['radix_a']:.5f}")
         print(f"radix_b = {figures['radix_b']:.5f}")
