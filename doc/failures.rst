@@ -339,3 +339,30 @@ Residue stage layout
      - A tab between two units came within 1.34 µm of the neighbour's capm,
        and its via2 within 0.14 µm of its own.
      - The array's pitch is set by those two rules alone.
+
+Model parameter runs and spectrum testbench
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The comparator deck stopped on an unknown subcircuit.
+     - The comparator bench drives its power-down request from
+       sky130_fd_sc_hd__buf_2, and the spectrum bench listed no standard
+       cell.
+     - The spectrum bench lists buf_1, and the parameter deck drives the
+       request from buf_1, which the converter bench lists too. The request
+       stays low through both ramps.
+   * - Every ``.noise`` run aborted with no integrated noise.
+     - The input source had no AC value, which ngspice requires of the
+       noise input source.
+     - ``ac 1`` on the input source.
+   * - The OTA gain and noise decks could not find the CMFB node on the
+       drawn stage.
+     - The extraction flattens the OTA into the stage, so ``xstage.xota.cmfb``
+       becomes ``xstage.xota_cmfb``.
+     - The decks take the node name from the run's netlist.
