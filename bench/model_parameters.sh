@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
 # Model parameter runs
-# Run from a command bench: writes model.plusargs and model_parameters.txt
-# into $SIGNOFF_DIR from block decks on the run's own netlist.
 set -euo pipefail
 
 bench=${bench:-model_parameters}
@@ -19,5 +17,5 @@ for deck in stage levels gain comparator noise; do
     run_deck "parameters_$deck"
 done
 
-# Derive parameters
+# Write model.plusargs and model_parameters.txt
 python3 "$root/bench/model_parameters.py" analyse "$folder"

@@ -1,11 +1,12 @@
 #!/usr/bin/env bash
 # Spectrum testbench run
-# NEERADIX_RECORD=long asks for the long records of make spectrum.
 set -euo pipefail
 
 bench=spectrum
 root=$(pwd)
 folder=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+
+# Take the long records when make spectrum asks for them
 record=${NEERADIX_RECORD:-short}
 [[ $record == short || $record == long ]] || { echo "$bench: NEERADIX_RECORD must be short or long" >&2; exit 1; }
 

@@ -12,6 +12,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot  # noqa: E402
 import numpy  # noqa: E402
+from PIL import Image  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "bench"))
 import spectral  # noqa: E402
@@ -23,7 +24,12 @@ SOURCE = "model at tt, make spectrum"
 
 def save(figure, path):
     figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    figure.canvas.draw()
+
+    # Store a 64-colour palette image, because dense traces make a large
+    # true-colour PNG
+    image = Image.fromarray(numpy.asarray(figure.canvas.buffer_rgba())[:, :, :3])
+    image.quantize(colors=64).save(path, optimize=True)
     pyplot.close(figure)
     print(f"wrote {path} ({os.path.getsize(path) // 1024} kB)")
 
@@ -36,7 +42,7 @@ def spectrum_plot(runs, output):
     relative = 10 * numpy.log10(numpy.maximum(power / power[record["cycles"]], 1e-14))
     frequency = numpy.arange(len(power)) * spectrum.SAMPLE_RATE / record["conversions"] / 1e3
 
-    figure, axes = pyplot.subplots(figsize=(6.4, 3.4))
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.4), dpi=80)
     axes.plot(frequency[1:], relative[1:], linewidth=0.5, color="tab:blue")
     axes.set_xlim(0, spectrum.SAMPLE_RATE / 2e3)
     axes.set_ylim(-130, 5)
@@ -54,7 +60,7 @@ def linearity_plot(runs, output):
     dnl, inl = spectral.linearity(codes)
     code = numpy.arange(len(dnl))
 
-    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6.4, 4.2), dpi=80, sharex=True)
     upper.plot(code, dnl, linewidth=0.5, color="tab:blue")
     upper.set_ylabel("DNL (LSB)")
     upper.set_title(f"Code density, {SOURCE}, {spectrum.DENSITY['conversions']} conversions\n"

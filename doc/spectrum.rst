@@ -131,7 +131,26 @@ measured against the line through the first and last transitions. With 131072
 conversions the DNL is resolved to ±0.22 LSB at 95% confidence
 (π 2^9 z² / M with z = 1.96). The results go to ``doc/spectrum_results.txt``,
 whose header names the command, and ``make plots`` draws
-``doc/spectrum_tt.png`` and ``doc/linearity_tt.png`` from the tt run.
+``doc/spectrum_tt.png`` and ``doc/linearity_tt.png`` from the tt run. The
+plots need matplotlib and numpy under ``/usr/bin/python3`` (Debian's
+python3-matplotlib and python3-numpy).
+
+One run of ``make spectrum`` gave these figures on the model. It took
+9.1 minutes on two cores and 13.8 minutes of CPU time, of which the code
+density records were 3.2 minutes a corner.
+
+=========  =======  =======  =====  ===============  =======  =======
+Corner     SNDR     SFDR     ENOB   Worst spur       DNL      INL
+           (dB)     (dB)            (dBc)            (LSB)    (LSB)
+=========  =======  =======  =====  ===============  =======  =======
+tt         58.84    80.42    9.48   −80.42, 5th      +0.53    +0.74
+slow       59.44    82.41    9.58   −82.41, none     +0.67    +0.71
+fast       58.24    78.57    9.38   −78.57, 5th      +0.69    +0.64
+=========  =======  =======  =====  ===============  =======  =======
+
+The worst spur's harmonic is given where it falls on an aliased harmonic
+(2nd to 9th). No inner code is missing at any corner, and the lowest DNL is
+−0.52 LSB (tt). Each DNL carries the record's ±0.22 LSB resolution.
 
 Planted fault
 -------------
