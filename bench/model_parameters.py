@@ -228,6 +228,9 @@ def open_loop(figures, ota_gain):
     """Model parameters from the closed-loop stage figures and the OTA gain.
 
     A closed-loop gain G is radix / (1 + radix / A), so radix = G / (1 - G / A).
+    The stage fit takes bank A's slope over the sampled input, which carries
+    the hold gain. The model's first amplify starts from the held value, so
+    that slope is divided by the hold gain to avoid counting it twice.
     """
     if not ota_gain > 10:
         raise ParameterError(f"OTA gain {ota_gain} is not a working amplifier's")
@@ -236,6 +239,8 @@ def open_loop(figures, ota_gain):
                   "input_offset": figures["input_offset"]}
     for bank in "ab":
         closed = figures[f"radix_{bank}"]
+        if bank == "a":
+            closed /= figures["hold_gain"]
         radix = closed / (1 - closed / ota_gain)
         parameters[f"radix_{bank}"] = radix
         parameters[f"dac_{bank}"] = figures[f"dac_{bank}"] * (1 + radix / ota_gain)

@@ -15,8 +15,10 @@ import model_parameters as parameters  # noqa: E402
 class OpenLoopTest(unittest.TestCase):
 
     def closed(self, radix, dac, sampling, gain):
-        return {"hold_gain": sampling / (1 + 1 / gain), "input_offset": 1e-3,
-                "radix_a": radix / (1 + radix / gain), "radix_b": (radix + 0.01) / (1 + (radix + 0.01) / gain),
+        # Bank A's fitted slope runs from the sampled input, through the hold
+        hold = sampling / (1 + 1 / gain)
+        return {"hold_gain": hold, "input_offset": 1e-3,
+                "radix_a": hold * radix / (1 + radix / gain), "radix_b": (radix + 0.01) / (1 + (radix + 0.01) / gain),
                 "dac_a": dac / (1 + radix / gain), "dac_b": dac / (1 + (radix + 0.01) / gain),
                 "threshold_a": 2e-3, "threshold_b": -3e-3}
 
@@ -35,7 +37,7 @@ class OpenLoopTest(unittest.TestCase):
         print("the open-loop radix lies above the closed-loop one by about G^2/A")
         figures = self.closed(1.93, 0.5766, 1.0, 500.0)
         result = parameters.open_loop(figures, 500.0)
-        self.assertAlmostEqual(result["radix_a"] - figures["radix_a"], 1.93 ** 2 / 500, delta=1e-4)
+        self.assertAlmostEqual(result["radix_a"] - figures["radix_a"] / figures["hold_gain"], 1.93 ** 2 / 500, delta=1e-4)
 
     def test_dead_amplifier_fails(self):
         print("an OTA gain below 10 fails")
