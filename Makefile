@@ -9,7 +9,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 LOGIC := build/logic/neeradix_cosim.vvp
 PATTERN := build/logic/settling_pattern.vvp
 
-.PHONY: all logic typ corners mc crossings test synth signoff layout pex clean
+.PHONY: all logic typ corners mc crossings test synth flow signoff layout pex clean
 
 all: logic
 
@@ -52,6 +52,10 @@ synth:
 	mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p "read_slang $(RTL) --top neeradix_logic; synth -top neeradix_logic; check -assert; select -assert-none t:\$$*latch* t:\$$_DLATCH*; tee -o build/synth/stat.txt stat"
 	@grep -i "cells" build/synth/stat.txt | head -1
+
+# Logic through the stock OpenROAD flow
+flow:
+	bash flow/run.sh build/flow
 
 # Residue stage layout
 STAGE := signoff/residue_stage.toml

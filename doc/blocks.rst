@@ -59,6 +59,59 @@ clock generator's latch input within 3.9 ns of the rising edge at the logic's
 clk pin, at every corner, clock tree and output buffers included. This is the
 budget that the logic's flow constrains each control output to.
 
+Logic timing and routing
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make flow`` runs the stock OpenROAD flow on ``rtl/`` with sky130_fd_sc_hd
+(``flow/config.mk``, ``flow/neeradix_logic.sdc``), and the command bench
+``flow`` builds it afresh in its own folder and then times the routed database
+in OpenSTA. The bench loads one Liberty corner at a time, with the flow's
+extracted parasitics, propagated clocks and the SDC's derate of 0.95 early and
+1.05 late on cells and nets. The logic's supply vddd is 1.71 to 1.89 V, and
+these corners bound it:
+
+===============  ======  ======  ========================================
+Liberty corner   Supply  Temp    Use
+===============  ======  ======  ========================================
+ss_n40C_1v60     1.60 V  −40 °C  the flow's slow corner, slower than 100 °C
+ss_100C_1v60     1.60 V  100 °C  timed by the bench
+ff_100C_1v95     1.95 V  100 °C  the flow's fast corner
+ff_n40C_1v95     1.95 V  −40 °C  timed by the bench
+===============  ======  ======  ========================================
+
+``setup_slack_ns`` and ``hold_slack_ns`` are the worst over the four, and
+``route_violations`` is the detailed router's final count plus the nets that
+check_antennas flags after routing.
+
+The SDC holds the ports as follows. Every control output and its clock path
+count against the 3.9 ns budget, so these paths are part of setup_slack_ns.
+
+==========================  ===============================================
+Port                        Constraint
+==========================  ===============================================
+clk                         6 MHz (166.667 ns), 1 ns edge, no driving cell,
+                            so that the budget starts at the clk pin
+control[16:0]               arrive within 3.9 ns of the rising edge at clk
+                            (output delay 162.767 ns against an ideal
+                            capture edge), hold 0 ns; load 52 fF
+decision                    from the falling edge, 0 to 40 ns
+cal_avg[1:0]                0 to 20 ns, a static setting
+pd, rst_n                   asynchronous: 10 ns to every endpoint
+                            (set_max_delay), no hold check
+pd_analog, cmfb_reset       no gap latch: output delay 0 ns; load 38 fF
+code[9:0], valid,           half a cycle; load 20 fF
+calibrated
+==========================  ===============================================
+
+A control's load is its gap latch's pass gates and, through them, the held
+node's NAND input (6 µm NMOS and 6 µm PMOS at 0.15 µm in a strong slice,
+about 22 fF), plus 30 fF for about 300 µm of wire. The flow buffers every port
+(``buffer_ports``), and the bench fails unless every output port is driven by
+a cell whose delay slope at ss_n40C_1v60 (0.01 to 0.06 pF, 0.2 ns input slew)
+is no larger than that of sky130_fd_sc_hd__buf_1, 18.4 ns/pF. Note that the
+co-simulated 2 kΩ output drive has a delay slope of about 1.4 ns/pF, which no
+hd buffer reaches at that corner (buf_16 gives 1.56 ns/pF).
+
 =============  =====================================================
 Control        Switch, per side
 =============  =====================================================

@@ -339,3 +339,28 @@ Residue stage layout
      - A tab between two units came within 1.34 µm of the neighbour's capm,
        and its via2 within 0.14 µm of its own.
      - The array's pitch is set by those two rules alone.
+
+Routed logic
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - After clock tree synthesis the controls missed the 3.9 ns budget by
+       1.40 ns at ss_n40C_1v60.
+     - The SDC gave every input, clk too, a buf_1 driving cell. Its 1.41 ns
+       into the clock root counted against a budget that starts at the clk
+       pin.
+     - clk has only its 1 ns edge (set_input_transition) and no driving cell.
+       The same tree then left 0.41 ns of slack before any repair.
+   * - The output drive check found no hd buffer as strong as the
+       co-simulated control drive at the slow Liberty corner.
+     - The co-simulation's 2 kΩ with 0.5 ns edges has a delay slope of about
+       1.4 ns/pF. sky130_fd_sc_hd__buf_1 has 18.4 ns/pF at ss_n40C_1v60 and
+       buf_16 1.56 ns/pF.
+     - None in the flow. The bench holds every output port to buf_1 or
+       stronger and prints the weakest slope as output_drive_kohm.
