@@ -19,8 +19,9 @@ read -r user system < "$folder/flow.cpu"
 echo "flow: one flow run used $(python3 -c "print(round(($user + $system) / 60, 1))") minutes of CPU time"
 
 # Time each bounding library alone
-# The flow repairs at ss -40 C and ff 100 C. The other two show that the
-# temperature ends of each process bound the logic's range.
+# The flow repairs at ss -40 C and ff 100 C only. The other temperature end
+# of each process is timed too, because which end is worse can change from
+# path to path.
 corners="ss_n40C_1v60 ss_100C_1v60 ff_100C_1v95 ff_n40C_1v95"
 for corner in $corners; do
     for file in "$results/6_final.odb" "$results/6_final.spef" "$kit_lib/sky130_fd_sc_hd__$corner.lib"; do

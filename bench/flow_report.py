@@ -95,12 +95,19 @@ def final_router_count(text, source="route log"):
     return int(counts[-1])
 
 
-def antenna_count(text, source="antenna report"):
-    """Nets that break the antenna rule, from check_antennas."""
-    match = re.search(r"Found (\d+) net violations", text)
-    if not match:
+def antenna_count(log_text, report_text, source="route log"):
+    """Nets that break the antenna rule after detailed routing.
+
+    The count is the route log's last check_antennas summary. Its report file
+    lists only violations, so it must be empty exactly when the count is 0.
+    """
+    counts = re.findall(r"\[INFO ANT-0002\] Found (\d+) net violations", log_text)
+    if not counts:
         raise ReportError(f"{source}: no antenna summary")
-    return int(match.group(1))
+    count = int(counts[-1])
+    if (count == 0) != (report_text.strip() == ""):
+        raise ReportError(f"{source}: {count} antenna violations, but the antenna report disagrees")
+    return count
 
 
 # Liberty drive strength
@@ -249,7 +256,7 @@ def main(argv=None):
         router = final_router_count(read_text(options.route_log), options.route_log)
         if drc != router:
             raise ReportError(f"the DRC report lists {drc} violations and the router's log {router}")
-        antennas = antenna_count(read_text(options.antenna), options.antenna)
+        antennas = antenna_count(read_text(options.route_log), read_text(options.antenna), options.route_log)
         print(f"flow: {drc} routing violations, {antennas} antenna violations")
 
         liberty = read_text(options.liberty)

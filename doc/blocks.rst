@@ -112,6 +112,32 @@ is no larger than that of sky130_fd_sc_hd__buf_1, 18.4 ns/pF. Note that the
 co-simulated 2 kΩ output drive has a delay slope of about 1.4 ns/pF, which no
 hd buffer reaches at that corner (buf_16 gives 1.56 ns/pF).
 
+The figures below come from one run of the flow bench through ``signoff sim
+signoff/neeradix.toml flow --corner tt``. That run built and routed the logic,
+and then stopped in its report reader, which looked for the antenna summary in
+the antenna report file instead of the route log. The corrected reader was
+then run by hand on that run's reports. The whole bench has not been rerun
+since.
+
+=================================  ============  ==============================
+Figure                             Result        Where
+=================================  ============  ==============================
+setup_slack_ns                     0.425 ns      control[4] at ss_n40C_1v60
+hold_slack_ns                      0.217 ns      power.chain[2] at ff_n40C_1v95
+route_violations                   0             router 0, antenna nets 0
+Weakest output driver              buf_4         4.24 ns/pF (buf_1 18.41)
+Die                                326 × 326 µm  40% core utilization
+CPU time of one flow run           49.4 min      NUM_CORES = 2
+=================================  ============  ==============================
+
+On the worst control path the clock reaches the register 1.77 ns after the clk
+pin, the set flip-flop (dfstp_1) adds 1.35 ns and the output buffer (buf_6)
+0.35 ns, so the control reaches its latch at 3.48 ns. The worst setup slacks at
+the other corners were 0.90 ns (ss_100C_1v60), 2.89 ns (ff_100C_1v95) and
+2.92 ns (ff_n40C_1v95). The worst hold slack came at ff −40 °C, not at the
+flow's fast corner at 100 °C (0.232 ns), which is why the bench times both
+temperature ends.
+
 =============  =====================================================
 Control        Switch, per side
 =============  =====================================================

@@ -19,7 +19,10 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.1
+
+# Repair setup to 0.4 ns, because the controls' 3.9 ns budget is repaired on
+# placement estimates and had 0.16 ns left after the clock tree at 0.1 ns.
+export SETUP_SLACK_MARGIN = 0.4
 
 # Floorplan
 export CORE_UTILIZATION = 40
@@ -27,7 +30,7 @@ export PLACE_DENSITY = 0.55
 
 # Output ports
 # Every port gets a buffer of its own, so each control leaves on a kit buffer.
-export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
 
 export NUM_CORES ?= 2
 export EQUIVALENCE_CHECK = 0

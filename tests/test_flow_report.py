@@ -143,12 +143,20 @@ class RouteReports(unittest.TestCase):
         self.assertEqual(flow_report.drc_count(case("route_drc.rpt")), 2)
 
     def test_antenna_count(self):
-        self.assertEqual(flow_report.antenna_count(case("antenna.log")), 0)
-        self.assertEqual(flow_report.antenna_count("[INFO ANT-0002] Found 4 net violations.\n"), 4)
+        log = case("route.log")
+        self.assertEqual(flow_report.antenna_count(log, ""), 0)
+        self.assertEqual(flow_report.antenna_count(log.replace("Found 0 net", "Found 4 net"), "Net: _0412_\n"), 4)
+
+    def test_antenna_report_disagrees_fails(self):
+        log = case("route.log")
+        with self.assertRaises(ReportError):
+            flow_report.antenna_count(log, "Net: _0412_\n")
+        with self.assertRaises(ReportError):
+            flow_report.antenna_count(log.replace("Found 0 net", "Found 4 net"), "")
 
     def test_antenna_missing_fails(self):
         with self.assertRaises(ReportError):
-            flow_report.antenna_count("")
+            flow_report.antenna_count("", "")
 
 
 class Drive(unittest.TestCase):
@@ -198,7 +206,7 @@ class Figures(FileTestCase):
             "--timing", folder.name, "--corners", "slow",
             "--drc", self.write(drc_text),
             "--route-log", self.write(case("route.log")),
-            "--antenna", self.write(case("antenna.log")),
+            "--antenna", self.write(""),
             "--drivers", self.write(drivers_text),
             "--liberty", self.write(LIBERTY),
             "--reference", "buf_strong",
