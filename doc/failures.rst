@@ -364,3 +364,9 @@ Routed logic
        buf_16 1.56 ns/pF.
      - None in the flow. The bench holds every output port to buf_1 or
        stronger and prints the weakest slope as output_drive_kohm.
+   * - The first whole flow bench run routed the logic and then failed
+       without figures.
+     - check_antennas writes only violations to its report file, so a clean
+       route leaves it empty, and the reader looked for the summary there.
+     - The reader takes the last summary from the route log and fails when
+       the report file disagrees with it.
