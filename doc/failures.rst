@@ -365,6 +365,9 @@ Residue stage layout
 Model parameter runs and spectrum testbench
 -------------------------------------------
 
+Routed logic
+------------
+
 .. list-table::
    :header-rows: 1
    :widths: 34 33 33
@@ -388,3 +391,24 @@ Model parameter runs and spectrum testbench
      - The extraction flattens the OTA into the stage, so ``xstage.xota.cmfb``
        becomes ``xstage.xota_cmfb``.
      - The decks take the node name from the run's netlist.
+
+   * - After clock tree synthesis the controls missed the 3.9 ns budget by
+       1.40 ns at ss_n40C_1v60.
+     - The SDC gave every input, clk too, a buf_1 driving cell. Its 1.41 ns
+       into the clock root counted against a budget that starts at the clk
+       pin.
+     - clk has only its 1 ns edge (set_input_transition) and no driving cell.
+       The same tree then left 0.41 ns of slack before any repair.
+   * - The output drive check found no hd buffer as strong as the
+       co-simulated control drive at the slow Liberty corner.
+     - The co-simulation's 2 kΩ with 0.5 ns edges has a delay slope of about
+       1.4 ns/pF. sky130_fd_sc_hd__buf_1 has 18.4 ns/pF at ss_n40C_1v60 and
+       buf_16 1.56 ns/pF.
+     - None in the flow. The bench holds every output port to buf_1 or
+       stronger and prints the weakest slope as output_drive_kohm.
+   * - The first whole flow bench run routed the logic and then failed
+       without figures.
+     - check_antennas writes only violations to its report file, so a clean
+       route leaves it empty, and the reader looked for the summary there.
+     - The reader takes the last summary from the route log and fails when
+       the report file disagrees with it.
