@@ -99,9 +99,9 @@ spectrum: logic layout
 	NEERADIX_RECORD=long signoff sim $(CONFIG) spectrum --corner $(SPECTRUM_CORNERS) --samples 0 -j 2 --out build/spectrum
 	python3 bench/spectrum.py report build/spectrum/spec/spectrum doc/spectrum_results.txt "make spectrum"
 
-# Plots of the long records
+# Plots of the long records and of the last whole sign-off run
 plots:
-	$(PLOT_PYTHON) doc/plots.py build/spectrum/spec/spectrum doc
+	$(PLOT_PYTHON) doc/plots.py build/spectrum/spec/spectrum build/signoff/neeradix/spec doc
 
 # Whole sign-off
 signoff: logic

@@ -49,4 +49,5 @@ python3 "$root/bench/flow_report.py" \
     --route-log "$logs/5_2_route.log" \
     --antenna "$flow_reports/drt_antennas.log" \
     --drivers "$reports/drivers.txt" \
-    --liberty "$kit_lib/sky130_fd_sc_hd__ss_n40C_1v60.lib"
+    --liberty "$kit_lib/sky130_fd_sc_hd__ss_n40C_1v60.lib" \
+    --drive "$(awk '$1 == "rdrive0" {print $4}' "$root/bench/logic_interface.sp")"

@@ -1,6 +1,7 @@
 """Routed logic report reader"""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -229,6 +230,25 @@ def weakest_driver(drivers, liberty_text, source="liberty"):
     return weakest
 
 
+def resistor_slope(value, source="resistor"):
+    """A resistor's 50% delay slope in kohm (ns/pF), 0.693 R, from a SPICE
+    value such as 6.8k or 2200."""
+    text = value.strip().lower()
+    scale = {"k": 1e3, "meg": 1e6}
+    multiplier = 1.0
+    for suffix in ("meg", "k"):
+        if text.endswith(suffix):
+            text, multiplier = text[:-len(suffix)], scale[suffix]
+            break
+    try:
+        ohms = float(text) * multiplier
+    except ValueError:
+        raise ReportError(f"{source}: unreadable resistance {value}")
+    if ohms <= 0:
+        raise ReportError(f"{source}: resistance {value} is not positive")
+    return math.log(2) * ohms / 1e3
+
+
 # Bench figures
 
 def main(argv=None):
@@ -240,7 +260,8 @@ def main(argv=None):
     parser.add_argument("--antenna", required=True, help="check_antennas report after detailed routing")
     parser.add_argument("--drivers", required=True, help="output port drivers")
     parser.add_argument("--liberty", required=True, help="slow Liberty for the drive check")
-    parser.add_argument("--reference", default="sky130_fd_sc_hd__buf_1", help="weakest allowed driver")
+    parser.add_argument("--reference", default="sky130_fd_sc_hd__buf_1", help="weakest allowed driver cell")
+    parser.add_argument("--drive", help="co-simulated output resistance that every driver must beat, e.g. 6.8k")
     options = parser.parse_args(argv)
 
     try:
@@ -261,9 +282,14 @@ def main(argv=None):
 
         liberty = read_text(options.liberty)
         drivers = read_drivers(read_text(options.drivers), options.drivers)
-        reference = drive_resistance(liberty, options.reference, options.liberty)
+        if options.drive is not None:
+            reference = resistor_slope(options.drive, "--drive")
+            named = f"the co-simulated {options.drive} ohm drive"
+        else:
+            reference = drive_resistance(liberty, options.reference, options.liberty)
+            named = options.reference
         kohm, port, cell = weakest_driver(drivers, liberty, options.liberty)
-        print(f"flow: weakest output driver {cell} on {port}, {kohm:.2f} kohm against {reference:.2f} kohm of {options.reference}")
+        print(f"flow: weakest output driver {cell} on {port}, {kohm:.2f} kohm against {reference:.2f} kohm of {named}")
     except ReportError as error:
         print(f"flow_report: {error}", file=sys.stderr)
         return 1
@@ -273,7 +299,7 @@ def main(argv=None):
     print(f"route_violations = {drc + antennas}")
     print(f"output_drive_kohm = {kohm:.4f}")
     if kohm > reference:
-        print(f"flow_report: {port} is driven by {cell}, weaker than {options.reference}", file=sys.stderr)
+        print(f"flow_report: {port} is driven by {cell}, weaker than {named}", file=sys.stderr)
         return 1
     return 0
 

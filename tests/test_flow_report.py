@@ -193,10 +193,22 @@ class Drive(unittest.TestCase):
             flow_report.read_drivers("")
 
 
+class ResistorSlope(unittest.TestCase):
+    def test_known_values(self):
+        self.assertAlmostEqual(flow_report.resistor_slope("6.8k"), 4.7134, places=3)
+        self.assertAlmostEqual(flow_report.resistor_slope("2200"), 1.5249, places=3)
+        self.assertAlmostEqual(flow_report.resistor_slope("1meg"), 693.147, places=2)
+
+    def test_garbled_or_zero_fails(self):
+        for value in ("6.8q", "", "0", "-2k"):
+            with self.assertRaises(flow_report.ReportError):
+                flow_report.resistor_slope(value)
+
+
 class Figures(FileTestCase):
     """The whole reading, on the samples, with buf_strong as the least driver."""
 
-    def run_main(self, drivers_text, drc_text=""):
+    def run_main(self, drivers_text, drc_text="", extra=()):
         folder = tempfile.TemporaryDirectory()
         self.addCleanup(folder.cleanup)
         for name in ("setup_slow.rpt", "hold_slow.rpt"):
@@ -210,7 +222,7 @@ class Figures(FileTestCase):
             "--drivers", self.write(drivers_text),
             "--liberty", self.write(LIBERTY),
             "--reference", "buf_strong",
-        ]
+        ] + list(extra)
         output, errors = io.StringIO(), io.StringIO()
         with redirect_stdout(output), redirect_stderr(errors):
             status = flow_report.main(arguments)
@@ -227,6 +239,13 @@ class Figures(FileTestCase):
         status, output = self.run_main("code[0] buf_strong u1/X\nvalid buf_weak u2/X\n")
         self.assertEqual(status, 1)
         self.assertIn("output_drive_kohm = 8.0000", output)
+
+    def test_resistor_drive_as_reference(self):
+        # 10k is 6.93 kohm of slope: buf_weak's 8.0 fails, buf_strong passes
+        status, _ = self.run_main("code[0] buf_strong u1/X\n", extra=["--drive", "10k"])
+        self.assertEqual(status, 0)
+        status, output = self.run_main("code[0] buf_strong u1/X\nvalid buf_weak u2/X\n", extra=["--drive", "10k"])
+        self.assertEqual(status, 1)
 
     def test_report_and_log_disagree_fails(self):
         status, _ = self.run_main("code[0] buf_strong u1/X\n", case("route_drc.rpt"))

@@ -156,12 +156,19 @@ Other targets:
 | `make layout` | draws the residue stage into `build/layout/residue_stage.gds` |
 | `make pex` | extracts the layout and prints its settling beside the schematic's |
 | `make synth` | synthesis check of the logic |
+| `make model` | the self-checking testbench and reset test around the real-number model |
+| `make spectrum` | long calibrated sine records and code density on the model at tt, slow and fast, into `doc/spectrum_results.txt` |
+| `make flow` | the logic through the stock OpenROAD flow, with its slack and violations |
+| `make plots` | the datasheet's plots from the last `make spectrum` and whole sign-off run |
 
 ## Required tools
 
 ngspice 45 with d_cosim and its Icarus shim, Icarus Verilog, Yosys with
 read_slang, Magic, Netgen, KLayout with its Python module under `$PYTHON_EXE`,
-python3, make and patch, and the sky130A PDK under `$PDK_ROOT`.
+python3 with NumPy, make and patch, OpenROAD-flow-scripts under `$FLOW_HOME`,
+and the sky130A PDK under `$PDK_ROOT`. `make plots`, which is not part of CI,
+also needs Debian's python3-numpy and python3-matplotlib under
+`/usr/bin/python3`.
 
 The sign-off command `signoff` is required. It runs every bench at the typical,
 slow and fast corners, with mismatch samples where a row asks for them, and
