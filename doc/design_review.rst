@@ -55,9 +55,11 @@ Serious findings
      - Calibration starts whenever pd is low and the weights are not
        calibrated, and the reset weights are stored normalised. The model's
        own power-on reset comes with the model.
-     - The logic test in ``tests/logic`` (pd low from time zero, a reset
-       pulse, no unknown output). The model and its logic bench are not built
-       yet.
+     - Bench logic (rows ``logic_bench`` and ``logic_reset``): the model
+       with exactly its six ports powers on with pd low from time zero and
+       with pd high, calibrates and converts, and the Icarus reset test counts
+       unknown outputs after power-on and after an rst_n pulse of the bare
+       logic.
    * - R5
      - Zero-delay logic changes the decision line while bank B's Cs switch is
        still closed, a kick of up to 0.56 V that depends on two decisions.
@@ -155,19 +157,22 @@ Second reading
        a full-scale sine clips.
      - References of 1.21 and 0.59 V give Vr = 0.62 V, and the weights are
        normalised to 529.07 LSB, which keeps the LSB.
-     - The logic test converts ±0.595 V with a 4.5 mV OTA offset. Bench stage
-       holds the input-referred offset to 20 mV at 3σ (row
-       ``input_offset``). The model, with its OTA offset and the 1.2 Vpp
-       spectrum, is not built yet.
+     - Bench logic converts ±0.598 V on the model with an OTA offset of
+       ±7.8 mV (the stage's 3σ) and no clipped residue. Bench stage holds the
+       input-referred offset to 20 mV at 3σ (row ``input_offset``). Bench
+       spectrum converts a 1.2 Vpp sine near Nyquist on the model at every
+       corner (row ``sndr``).
    * - N2
      - Routed logic whose controls arrive after the gap latch closes makes
        every conversion wrong while the flow's slack against the 167 ns period
        stays large.
      - The latch closes late in the gap, and the logic's controls must arrive
        before it at each corner.
-     - Bench timing at tt with half a gap of delay. The flow, with the
-       constraint on each control output and the routed delay in the
-       co-simulation, is not built yet.
+     - The flow's constraints hold every control to 3.9 ns from the clk pin
+       with the clock tree propagated, and bench flow reads that slack (row
+       ``logic_setup_slack``). Bench timing runs at every corner with the
+       controls arriving at the budget, and the converter bench runs its
+       logic at the budget at slow and fast.
    * - N3
      - With cal_avg = 3 and 250 µs packets, a weight measurement that restarts
        in every packet never finishes.

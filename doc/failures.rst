@@ -365,9 +365,6 @@ Residue stage layout
 Model parameter runs and spectrum testbench
 -------------------------------------------
 
-Routed logic
-------------
-
 .. list-table::
    :header-rows: 1
    :widths: 34 33 33
@@ -392,6 +389,16 @@ Routed logic
        becomes ``xstage.xota_cmfb``.
      - The decks take the node name from the run's netlist.
 
+Routed logic
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
    * - After clock tree synthesis the controls missed the 3.9 ns budget by
        1.40 ns at ss_n40C_1v60.
      - The SDC gave every input, clk too, a buf_1 driving cell. Its 1.41 ns
@@ -404,8 +411,9 @@ Routed logic
      - The co-simulation's 2 kΩ with 0.5 ns edges has a delay slope of about
        1.4 ns/pF. sky130_fd_sc_hd__buf_1 has 18.4 ns/pF at ss_n40C_1v60 and
        buf_16 1.56 ns/pF.
-     - None in the flow. The bench holds every output port to buf_1 or
-       stronger and prints the weakest slope as output_drive_kohm.
+     - The co-simulation now drives each control through 6.8 kΩ (4.7 ns/pF),
+       which the flow's buf_4 port buffers (4.24 ns/pF) beat, and the flow
+       bench fails unless every output port's driver beats that resistor.
    * - The first whole flow bench run routed the logic and then failed
        without figures.
      - check_antennas writes only violations to its report file, so a clean
