@@ -7,6 +7,7 @@ import os
 import sys
 
 import measure
+import timing
 
 PERIOD = 1 / 6e6
 CLOCK_DELAY = 20e-9
@@ -24,19 +25,19 @@ MAX_STEP = 20e-9
 # sampling edge that ends cycle 0.
 LATENCY_CYCLES = 11
 
-# Logic delay at each corner: the logic's 3.9 ns budget from the clk pin to
+# Logic delay at each process: the logic's 3.9 ns budget from the clk pin to
 # the gap latch input, less the input cell and output drive that the deck
-# already models (arrival with no logic delay in the timing bench: 1.36 ns at
-# tt, 1.44 ns at slow, 1.32 ns at fast). The typical corner runs with no
-# delay, so that both ends of the logic's delay are simulated.
+# already models (arrival with no logic delay in the timing bench, at the
+# process's own output drive). The typical process runs with no delay, so that
+# both ends of the logic's delay are simulated.
 BUDGET = 3.9e-9
-DRIVE_ARRIVAL = {"slow": 1.44e-9, "fast": 1.32e-9}
+DRIVE_ARRIVAL = {"ss": 1.44e-9, "ff": 1.32e-9}
 
 
-def logic_delay(corner):
-    """Co-simulated logic delay for a corner, in seconds."""
-    if corner in DRIVE_ARRIVAL:
-        return BUDGET - DRIVE_ARRIVAL[corner]
+def logic_delay(process):
+    """Co-simulated logic delay for a process, in seconds."""
+    if process in DRIVE_ARRIVAL:
+        return BUDGET - DRIVE_ARRIVAL[process]
     return 1e-12
 
 
@@ -100,9 +101,10 @@ def step_points(steps, level):
 
 def prepare(folder):
     times = schedule()
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    delay = logic_delay(corner)
-    lines = ["* Converter stimulus", f".param logic_delay={delay:.4g}"]
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
+    delay = logic_delay(process)
+    drive = timing.drive(process)
+    lines = ["* Converter stimulus", f".param logic_delay={delay:.4g} logic_drive={drive:.6g}"]
 
     # Loosen reltol from the configuration's 1e-4 to 3e-4 for this long run:
     # residues moved by less than 0.8 mV by the third amplify, and the run
@@ -151,7 +153,7 @@ def prepare(folder):
     with open(os.path.join(folder, "model_inputs.txt"), "w") as handle:
         handle.write("# Differential inputs of the converter run, V\n")
         handle.write("".join(f"{volts}\n" for volts in INPUTS))
-    print(f"logic delay at {corner}: {delay * 1e9:.3f} ns")
+    print(f"logic delay at {process}: {delay * 1e9:.3f} ns, output drive {drive / 1e3:.2f} kohm")
     print(f"stimulus written, run ends at {times['end'] * 1e6:.2f} us")
 
 

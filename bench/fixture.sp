@@ -41,4 +41,4 @@ xcore vinp vinn vrefp vrefn vcm ibias clk
 xlogic clk rst_n pd cal_avg0 cal_avg1 decision decision_b
 + ctl_a_top_vcm ctl_a_top_sum ctl_a_input ctl_a_cs_out ctl_a_cf_out ctl_a_dac_pos ctl_a_dac_neg ctl_b_top_vcm ctl_b_top_sum ctl_b_input ctl_b_cs_out ctl_b_cf_out ctl_b_dac_pos ctl_b_dac_neg ctl_ota_reset ctl_select_vin ctl_select_vcm
 + pd_request cmfb_request code valid calibrated vddd 0 logic_interface
-+ delay={logic_delay}
++ delay={logic_delay} drive={logic_drive}

@@ -42,6 +42,13 @@ for corner in $corners; do
     fi
 done
 
+# Pair each co-simulated output drive with its Liberty corner
+checks=()
+while read -r process ohms liberty; do
+    checks+=(--drive-check "$kit_lib/sky130_fd_sc_hd__$liberty.lib=$ohms")
+done < <(python3 "$root/bench/timing.py" drives)
+[[ ${#checks[@]} -gt 0 ]] || { echo "flow: no output drive to check" >&2; exit 1; }
+
 # Read the figures
 python3 "$root/bench/flow_report.py" \
     --timing "$reports" --corners "${corners// /,}" \
@@ -49,5 +56,4 @@ python3 "$root/bench/flow_report.py" \
     --route-log "$logs/5_2_route.log" \
     --antenna "$flow_reports/drt_antennas.log" \
     --drivers "$reports/drivers.txt" \
-    --liberty "$kit_lib/sky130_fd_sc_hd__ss_n40C_1v60.lib" \
-    --drive "$(awk '$1 == "rdrive0" {print $4}' "$root/bench/logic_interface.sp")"
+    "${checks[@]}"

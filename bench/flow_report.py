@@ -259,9 +259,8 @@ def main(argv=None):
     parser.add_argument("--route-log", required=True, help="detailed routing log")
     parser.add_argument("--antenna", required=True, help="check_antennas report after detailed routing")
     parser.add_argument("--drivers", required=True, help="output port drivers")
-    parser.add_argument("--liberty", required=True, help="slow Liberty for the drive check")
-    parser.add_argument("--reference", default="sky130_fd_sc_hd__buf_1", help="weakest allowed driver cell")
-    parser.add_argument("--drive", help="co-simulated output resistance that every driver must beat, e.g. 6.8k")
+    parser.add_argument("--drive-check", action="append", required=True, metavar="LIBERTY=OHMS",
+                        help="a Liberty file and the co-simulated output resistance that every driver must beat there")
     options = parser.parse_args(argv)
 
     try:
@@ -280,16 +279,18 @@ def main(argv=None):
         antennas = antenna_count(read_text(options.route_log), read_text(options.antenna), options.route_log)
         print(f"flow: {drc} routing violations, {antennas} antenna violations")
 
-        liberty = read_text(options.liberty)
         drivers = read_drivers(read_text(options.drivers), options.drivers)
-        if options.drive is not None:
-            reference = resistor_slope(options.drive, "--drive")
-            named = f"the co-simulated {options.drive} ohm drive"
-        else:
-            reference = drive_resistance(liberty, options.reference, options.liberty)
-            named = options.reference
-        kohm, port, cell = weakest_driver(drivers, liberty, options.liberty)
-        print(f"flow: weakest output driver {cell} on {port}, {kohm:.2f} kohm against {reference:.2f} kohm of {named}")
+        margins = []
+        for check in options.drive_check:
+            liberty_path, separator, ohms = check.rpartition("=")
+            if not separator or not liberty_path:
+                raise ReportError(f"--drive-check {check}: expected LIBERTY=OHMS")
+            reference = resistor_slope(ohms, f"--drive-check {check}")
+            kohm, port, cell = weakest_driver(drivers, read_text(liberty_path), liberty_path)
+            name = os.path.basename(liberty_path)
+            print(f"flow: weakest output driver at {name}: {cell} on {port}, {kohm:.2f} kohm against "
+                  f"{reference:.2f} kohm of the co-simulated {ohms} ohm drive")
+            margins.append((reference - kohm, port, cell, name))
     except ReportError as error:
         print(f"flow_report: {error}", file=sys.stderr)
         return 1
@@ -297,9 +298,10 @@ def main(argv=None):
     print(f"setup_slack_ns = {figures['setup']:.4f}")
     print(f"hold_slack_ns = {figures['hold']:.4f}")
     print(f"route_violations = {drc + antennas}")
-    print(f"output_drive_kohm = {kohm:.4f}")
-    if kohm > reference:
-        print(f"flow_report: {port} is driven by {cell}, weaker than {named}", file=sys.stderr)
+    margin, port, cell, name = min(margins)
+    print(f"output_drive_margin_kohm = {margin:.4f}")
+    if margin < 0:
+        print(f"flow_report: {port} is driven by {cell}, weaker than the co-simulated drive at {name}", file=sys.stderr)
         return 1
     return 0
 

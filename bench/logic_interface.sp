@@ -1,7 +1,7 @@
 * Logic interface
 .subckt logic_interface clk rst_n pd cal_avg0 cal_avg1 decision decision_b
 + ctl_a_top_vcm ctl_a_top_sum ctl_a_input ctl_a_cs_out ctl_a_cf_out ctl_a_dac_pos ctl_a_dac_neg ctl_b_top_vcm ctl_b_top_sum ctl_b_input ctl_b_cs_out ctl_b_cf_out ctl_b_dac_pos ctl_b_dac_neg ctl_ota_reset ctl_select_vin ctl_select_vcm
-+ pd_request cmfb_request code valid calibrated vddd vss delay=1p
++ pd_request cmfb_request code valid calibrated vddd vss delay=1p drive=6.8k
 
 * Input cells
 * The comparator and the clock pin see the logic's own input cells as load.
@@ -44,32 +44,33 @@ adelay18 out18 late18 logic_delay
 .model logic_delay d_buffer rise_delay={delay} fall_delay={delay}
 
 * Output drive
-* Each control leaves the logic through 6.8 kohm with 0.5 ns edges, a delay
-* slope of 4.7 ns/pF, which the routed logic's output buffers (buf_4, 4.24 ns/pF
-* at ss, -40 C, 1.60 V) are no weaker than; the flow bench checks it. The
+* Each control leaves the logic through drive ohms with 0.5 ns edges. The
+* benches set it per process to a delay slope (0.693 drive) that the routed
+* logic's buf_4 port buffers beat at that process, so that no control is
+* driven harder than the routed logic drives it; the flow bench checks it. The
 * kit's buffer cells here would cost a tenth of the converter run's CPU time.
 abridge_out [late0 late1 late2 late3 late4 late5 late6 late7 late8 late9 late10 late11 late12 late13 late14 late15 late16 late17 late18]
 + [drive0 drive1 drive2 drive3 drive4 drive5 drive6 drive7 drive8 drive9 drive10 drive11 drive12 drive13 drive14 drive15 drive16 drive17 drive18] logic_output
 .model logic_output dac_bridge out_low=0 out_high={vddd} t_rise=0.5n t_fall=0.5n
-rdrive0 drive0 ctl_a_top_vcm 6.8k
-rdrive1 drive1 ctl_a_top_sum 6.8k
-rdrive2 drive2 ctl_a_input 6.8k
-rdrive3 drive3 ctl_a_cs_out 6.8k
-rdrive4 drive4 ctl_a_cf_out 6.8k
-rdrive5 drive5 ctl_a_dac_pos 6.8k
-rdrive6 drive6 ctl_a_dac_neg 6.8k
-rdrive7 drive7 ctl_b_top_vcm 6.8k
-rdrive8 drive8 ctl_b_top_sum 6.8k
-rdrive9 drive9 ctl_b_input 6.8k
-rdrive10 drive10 ctl_b_cs_out 6.8k
-rdrive11 drive11 ctl_b_cf_out 6.8k
-rdrive12 drive12 ctl_b_dac_pos 6.8k
-rdrive13 drive13 ctl_b_dac_neg 6.8k
-rdrive14 drive14 ctl_ota_reset 6.8k
-rdrive15 drive15 ctl_select_vin 6.8k
-rdrive16 drive16 ctl_select_vcm 6.8k
-rdrive17 drive17 pd_request 6.8k
-rdrive18 drive18 cmfb_request 6.8k
+rdrive0 drive0 ctl_a_top_vcm {drive}
+rdrive1 drive1 ctl_a_top_sum {drive}
+rdrive2 drive2 ctl_a_input {drive}
+rdrive3 drive3 ctl_a_cs_out {drive}
+rdrive4 drive4 ctl_a_cf_out {drive}
+rdrive5 drive5 ctl_a_dac_pos {drive}
+rdrive6 drive6 ctl_a_dac_neg {drive}
+rdrive7 drive7 ctl_b_top_vcm {drive}
+rdrive8 drive8 ctl_b_top_sum {drive}
+rdrive9 drive9 ctl_b_input {drive}
+rdrive10 drive10 ctl_b_cs_out {drive}
+rdrive11 drive11 ctl_b_cf_out {drive}
+rdrive12 drive12 ctl_b_dac_pos {drive}
+rdrive13 drive13 ctl_b_dac_neg {drive}
+rdrive14 drive14 ctl_ota_reset {drive}
+rdrive15 drive15 ctl_select_vin {drive}
+rdrive16 drive16 ctl_select_vcm {drive}
+rdrive17 drive17 pd_request {drive}
+rdrive18 drive18 cmfb_request {drive}
 
 * Code readout
 * An instrument, not a circuit: bit k of code reads as 2^k volts on node code.

@@ -9,7 +9,7 @@ neeradix power-down current
 .model neeradix_logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/neeradix_cosim.vvp"]
 
 .include fixture.sp
-.param logic_delay=1p
+.param logic_delay=1p logic_drive=6.8k
 
 * Full-scale input
 vsrc_vinp vinp_source 0 1.2

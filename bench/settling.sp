@@ -9,7 +9,7 @@ neeradix residue settling
 .model neeradix_logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/settling_pattern.vvp"]
 
 .include fixture.sp
-.param logic_delay=1p
+.param logic_delay=1p logic_drive=6.8k
 .param period={1/6e6}
 
 * Input steps from +0.01 V to 0.2988 V at the falling edge of pattern cycle 4

@@ -21,6 +21,20 @@ WINDOW = 20e-9
 # the routed logic is held to, as given in Blocks and their ports, Switch controls
 BUDGET = 3.9e-9
 
+# Co-simulated output drive per process, ohms, with the Liberty corner whose
+# buf_4 it must not beat: each is weaker than buf_4 there (4.24, 1.94 and
+# 1.71 ns/pF), and each Liberty corner is weaker than the analog corners of
+# its process.
+DRIVES = {"ss": (6800.0, "ss_n40C_1v60"), "tt": (3000.0, "tt_025C_1v80"), "ff": (2700.0, "ff_n40C_1v76")}
+
+
+def drive(process):
+    """Output drive resistance of the co-simulated logic at a process."""
+    if process not in DRIVES:
+        raise measure.MeasureError(f"no output drive for process {process}")
+    return DRIVES[process][0]
+
+
 CONTROLS = [f"{bank}_{name}" for bank in "ab"
             for name in ["top_vcm", "top_sum", "input", "cs_out", "cf_out", "dac_pos", "dac_neg"]]
 CONTROLS += ["ota_reset", "select_vin", "select_vcm"]
@@ -165,6 +179,11 @@ def main():
     try:
         if sys.argv[1] == "lines":
             print(vectors())
+        elif sys.argv[1] == "drive":
+            print(f"{drive(sys.argv[2]):.6g}")
+        elif sys.argv[1] == "drives":
+            for process, (ohms, liberty) in DRIVES.items():
+                print(f"{process} {ohms:.6g} {liberty}")
         elif sys.argv[1] == "delay":
             print(f"{delay_for_budget(sys.argv[2]):.4g}")
         elif sys.argv[1] == "report":

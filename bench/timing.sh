@@ -7,6 +7,7 @@ root=$(pwd)
 folder=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 source "$root/bench/command.sh"
 require_inputs
+drive=$(python3 "$root/bench/timing.py" drive "${SIGNOFF_PROCESS:?SIGNOFF_PROCESS is not set}")
 
 # Run once with a logic delay
 simulate() {
@@ -15,7 +16,7 @@ simulate() {
         echo "* neeradix switch timing, logic delay $delay s"
         macro_includes
         cat <<DECK
-.param logic_delay=$delay
+.param logic_delay=$delay logic_drive=$drive
 .option klu
 .include $root/bench/timing_stimulus.sp
 .control

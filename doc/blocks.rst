@@ -106,11 +106,13 @@ calibrated
 A control's load is its gap latch's pass gates and, through them, the held
 node's NAND input (6 µm NMOS and 6 µm PMOS at 0.15 µm in a strong slice,
 about 22 fF), plus 30 fF for about 300 µm of wire. The flow buffers every port
-(``buffer_ports``), and the bench fails unless every output port is driven by
-a cell whose delay slope at ss_n40C_1v60 (0.01 to 0.06 pF, 0.2 ns input slew)
-is no larger than that of sky130_fd_sc_hd__buf_1, 18.4 ns/pF. Note that the
-co-simulated 2 kΩ output drive has a delay slope of about 1.4 ns/pF, which no
-hd buffer reaches at that corner (buf_16 gives 1.56 ns/pF).
+(``buffer_ports``, buf_4), and the bench fails unless every output port is
+driven by a cell whose delay slope at ss_n40C_1v60 (0.01 to 0.06 pF, 0.2 ns
+input slew) is no larger than that of the co-simulation's output drive. That
+drive is 6.8 kΩ with 0.5 ns edges (``bench/logic_interface.sp``), a delay slope
+of 0.693 × 6.8 kΩ = 4.71 ns/pF, against 4.24 ns/pF for buf_4. The converter
+and timing benches therefore never drive a control harder than the routed
+logic does.
 
 The figures below come from one run of the flow bench through ``signoff sim
 signoff/neeradix.toml flow --corner tt``. That run built and routed the logic,

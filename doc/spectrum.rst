@@ -43,7 +43,9 @@ Parameter                   From
 ==========================  ===========================================
 ``ota_gain``                A, the lowest gain of the amplify deck
 ``sampling_gain``           hold gain × (1 + 1/A)
-``radix_a``, ``radix_b``    G / (1 − G/A), G the closed-loop radix
+``radix_a``, ``radix_b``    G / (1 − G/A), G the closed-loop radix; bank
+                            A's fitted slope runs from the sampled input,
+                            so its G is that slope over the hold gain
 ``dac_a``, ``dac_b``        closed-loop DAC step × (1 + radix/A)
 ``switch_a3``               a3 / a1 of held = c0 + a1 v + a2 v² + a3 v³
 ``noise_rms``               the .noise estimate below

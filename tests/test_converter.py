@@ -9,6 +9,7 @@ import unittest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 import converter  # noqa: E402
 import measure  # noqa: E402
+import timing  # noqa: E402
 from scratch_files import FileTestCase  # noqa: E402
 
 
@@ -90,15 +91,21 @@ class Prepare(unittest.TestCase):
 class LogicDelay(unittest.TestCase):
     def test_slow_and_fast_reach_the_budget(self):
         # The latest control then reaches its latch 3.9 ns after the clk pin
-        self.assertAlmostEqual(converter.logic_delay("slow") + 1.44e-9, 3.9e-9, delta=1e-15)
-        self.assertAlmostEqual(converter.logic_delay("fast") + 1.32e-9, 3.9e-9, delta=1e-15)
+        self.assertAlmostEqual(converter.logic_delay("ss") + converter.DRIVE_ARRIVAL["ss"], 3.9e-9, delta=1e-15)
+        self.assertAlmostEqual(converter.logic_delay("ff") + converter.DRIVE_ARRIVAL["ff"], 3.9e-9, delta=1e-15)
 
     def test_typical_runs_without_delay(self):
         self.assertLess(converter.logic_delay("tt"), 1e-11)
 
+    def test_drive_weakest_at_slow(self):
+        self.assertEqual(timing.drive("ss"), 6800.0)
+        self.assertLess(timing.drive("ff"), timing.drive("tt"))
+        with self.assertRaises(measure.MeasureError):
+            timing.drive("nokit")
+
     def test_delay_written_into_the_stimulus(self):
-        previous = os.environ.get("SIGNOFF_CORNER")
-        os.environ["SIGNOFF_CORNER"] = "slow"
+        previous = os.environ.get("SIGNOFF_PROCESS")
+        os.environ["SIGNOFF_PROCESS"] = "ss"
         try:
             with tempfile.TemporaryDirectory() as folder:
                 converter.prepare(folder)
@@ -106,10 +113,11 @@ class LogicDelay(unittest.TestCase):
                     text = handle.read()
         finally:
             if previous is None:
-                del os.environ["SIGNOFF_CORNER"]
+                del os.environ["SIGNOFF_PROCESS"]
             else:
-                os.environ["SIGNOFF_CORNER"] = previous
-        self.assertIn(".param logic_delay=2.46e-09", text)
+                os.environ["SIGNOFF_PROCESS"] = previous
+        delay = 3.9e-9 - converter.DRIVE_ARRIVAL["ss"]
+        self.assertIn(f".param logic_delay={delay:.4g} logic_drive=6800", text)
 
 
 if __name__ == "__main__":

@@ -208,21 +208,22 @@ class ResistorSlope(unittest.TestCase):
 class Figures(FileTestCase):
     """The whole reading, on the samples, with buf_strong as the least driver."""
 
-    def run_main(self, drivers_text, drc_text="", extra=()):
+    def run_main(self, drivers_text, drc_text="", checks=("4k",)):
         folder = tempfile.TemporaryDirectory()
         self.addCleanup(folder.cleanup)
         for name in ("setup_slow.rpt", "hold_slow.rpt"):
             with open(os.path.join(folder.name, name), "w") as handle:
                 handle.write(case(name))
+        liberty = self.write(LIBERTY)
         arguments = [
             "--timing", folder.name, "--corners", "slow",
             "--drc", self.write(drc_text),
             "--route-log", self.write(case("route.log")),
             "--antenna", self.write(""),
             "--drivers", self.write(drivers_text),
-            "--liberty", self.write(LIBERTY),
-            "--reference", "buf_strong",
-        ] + list(extra)
+        ]
+        for ohms in checks:
+            arguments += ["--drive-check", f"{liberty}={ohms}"]
         output, errors = io.StringIO(), io.StringIO()
         with redirect_stdout(output), redirect_stderr(errors):
             status = flow_report.main(arguments)
@@ -236,15 +237,25 @@ class Figures(FileTestCase):
         self.assertIn("route_violations = 0", output)
 
     def test_weak_driver_fails(self):
+        # 4k is 2.77 kohm of slope, so buf_weak's 8.0 misses by 5.23
         status, output = self.run_main("code[0] buf_strong u1/X\nvalid buf_weak u2/X\n")
         self.assertEqual(status, 1)
-        self.assertIn("output_drive_kohm = 8.0000", output)
+        self.assertIn("output_drive_margin_kohm = -5.2274", output)
 
-    def test_resistor_drive_as_reference(self):
-        # 10k is 6.93 kohm of slope: buf_weak's 8.0 fails, buf_strong passes
-        status, _ = self.run_main("code[0] buf_strong u1/X\n", extra=["--drive", "10k"])
+    def test_worst_check_in_both_orders(self):
+        # 10k passes buf_weak (6.93 against 8.0 fails), 20k passes it; either order fails
+        for checks in (("10k", "20k"), ("20k", "10k")):
+            status, output = self.run_main("valid buf_weak u2/X\n", checks=checks)
+            self.assertEqual(status, 1)
+            self.assertIn("output_drive_margin_kohm = -1.0685", output)
+
+    def test_strong_driver_passes_every_check(self):
+        status, output = self.run_main("code[0] buf_strong u1/X\n", checks=("4k", "20k"))
         self.assertEqual(status, 0)
-        status, output = self.run_main("code[0] buf_strong u1/X\nvalid buf_weak u2/X\n", extra=["--drive", "10k"])
+        self.assertIn("output_drive_margin_kohm = 0.7726", output)
+
+    def test_garbled_check_fails(self):
+        status, _ = self.run_main("code[0] buf_strong u1/X\n", checks=("4q",))
         self.assertEqual(status, 1)
 
     def test_report_and_log_disagree_fails(self):
