@@ -108,18 +108,30 @@ node's NAND input (6 µm NMOS and 6 µm PMOS at 0.15 µm in a strong slice,
 about 22 fF), plus 30 fF for about 300 µm of wire. The flow buffers every port
 (``buffer_ports``, buf_4), and the bench fails unless every output port is
 driven by a cell whose delay slope at ss_n40C_1v60 (0.01 to 0.06 pF, 0.2 ns
-input slew) is no larger than that of the co-simulation's output drive. That
-drive is 6.8 kΩ with 0.5 ns edges (``bench/logic_interface.sp``), a delay slope
-of 0.693 × 6.8 kΩ = 4.71 ns/pF, against 4.24 ns/pF for buf_4. The converter
-and timing benches therefore never drive a control harder than the routed
-logic does.
+input slew) is no larger than that of the co-simulation's output drive, at
+each process's Liberty corner below. That drive is a resistor with 0.5 ns
+edges (``bench/logic_interface.sp``), set per process by the converter and
+timing benches, so that they never drive a control harder than the routed
+logic does. Each Liberty corner is weaker than the analog corners of its
+process (lower supply or colder).
 
-The figures below come from one run of the flow bench through ``signoff sim
-signoff/neeradix.toml flow --corner tt``. That run built and routed the logic,
-and then stopped in its report reader, which looked for the antenna summary in
-the antenna report file instead of the route log. The corrected reader was
-then run by hand on that run's reports. The whole bench has not been rerun
-since.
+=======  ==========  ==============  ==================  =================
+Process  Resistor    Delay slope     Liberty corner      buf_4 there
+=======  ==========  ==============  ==================  =================
+ss       6.8 kΩ      4.71 ns/pF      ss_n40C_1v60        4.24 ns/pF
+tt       3.0 kΩ      2.08 ns/pF      tt_025C_1v80        1.94 ns/pF
+ff       2.7 kΩ      1.87 ns/pF      ff_n40C_1v76        1.71 ns/pF
+=======  ==========  ==============  ==================  =================
+
+A single 6.8 kΩ at every process made the converter at fast mis-measure
+W(5) to W(8) with its logic at the budget (Design failures, section Routed
+logic).
+
+The figures below come from the flow bench in the whole sign-off run of
+commit c087b02 (``.ci/run`` on a clean clone). The output drive was checked
+there against a single 6.8 kΩ. The per-process check above reads the same
+routed netlist, run by hand on that run's reports: the weakest margin is
+0.14 ns/pF, at ff_n40C_1v76.
 
 =================================  ============  ==============================
 Figure                             Result        Where
@@ -127,10 +139,14 @@ Figure                             Result        Where
 setup_slack_ns                     0.425 ns      control[4] at ss_n40C_1v60
 hold_slack_ns                      0.217 ns      power.chain[2] at ff_n40C_1v95
 route_violations                   0             router 0, antenna nets 0
-Weakest output driver              buf_4         4.24 ns/pF (buf_1 18.41)
+Weakest output driver              buf_4         4.24 ns/pF at ss_n40C_1v60
 Die                                326 × 326 µm  40% core utilization
-CPU time of one flow run           49.4 min      NUM_CORES = 2
+CPU time of one flow run           52.1 min      NUM_CORES = 2
 =================================  ============  ==============================
+
+A trial at 30% core utilization (placement density 0.45) routed clean too and
+took 43.7 CPU minutes, of which detailed routing was 30. The 40% floorplan is
+kept, because its slack was the one checked.
 
 On the worst control path the clock reaches the register 1.77 ns after the clk
 pin, the set flip-flop (dfstp_1) adds 1.35 ns and the output buffer (buf_6)

@@ -388,6 +388,13 @@ Model parameter runs and spectrum testbench
      - The extraction flattens the OTA into the stage, so ``xstage.xota.cmfb``
        becomes ``xstage.xota_cmfb``.
      - The decks take the node name from the run's netlist.
+   * - The noise estimate at fast is 311 µV rms, above the architecture's
+       250 µV budget at fast and 85 °C.
+     - Most of it is the OTA's noise on the residue that the next bank samples
+       (469 µV there, 0.37 of its power at the input). The sampled kT/C is
+       125 µV.
+     - None. SNDR on the model still meets its row at fast by 2.3 dB (58.33 dB
+       in the whole run), and no row of the specification reads the noise.
 
 Routed logic
 ------------
@@ -411,9 +418,23 @@ Routed logic
      - The co-simulation's 2 kΩ with 0.5 ns edges has a delay slope of about
        1.4 ns/pF. sky130_fd_sc_hd__buf_1 has 18.4 ns/pF at ss_n40C_1v60 and
        buf_16 1.56 ns/pF.
-     - The co-simulation now drives each control through 6.8 kΩ (4.7 ns/pF),
-       which the flow's buf_4 port buffers (4.24 ns/pF) beat, and the flow
-       bench fails unless every output port's driver beats that resistor.
+     - The co-simulation drives each control through a resistor that the
+       flow's buf_4 port buffers beat, and the flow bench fails unless every
+       output port's driver beats it (see the next case for its value per
+       process).
+   * - The whole converter at fast calibrated W(5) to W(8) up to 16% wrong and
+       missed the 3 LSB row by 2.1 LSB (5.13 LSB, model 6 LSB apart), once its
+       logic ran at the 3.9 ns budget with every control driven through
+       6.8 kΩ.
+     - 6.8 kΩ matched buf_4 at the slow Liberty corner, and at ff it is about
+       three times weaker than the routed buffers. The slow edges at the latch
+       inputs, with the latest control 0.3 ns from the latch closing, left
+       some controls unlatched in calibration conversions, which the timing
+       bench's pattern does not contain. The same run with 2 kΩ, or with the
+       delay 0.4 ns shorter, calibrated normally (0.73 LSB).
+     - The output drive is set per process to a resistor that buf_4 beats at
+       that process's weakest Liberty corner: 6.8 kΩ at ss, 3 kΩ at tt and
+       2.7 kΩ at ff. The flow bench checks all three.
    * - The first whole flow bench run routed the logic and then failed
        without figures.
      - check_antennas writes only violations to its report file, so a clean

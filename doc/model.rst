@@ -36,7 +36,7 @@ sampling cycle, so you should change the input away from that edge. The
 logic's controls are taken 4.9 ns after each rising edge, where the clock
 generator latches them, and the comparator is strobed at the falling edge.
 The controls are decoded per bank into the configurations of the cycle table
-in ``doc/blocks.rst`` (sample input, sample output, hold, amplify with either
+in Blocks and their ports, section Configurations (sample input, sample output, hold, amplify with either
 DAC sign), and ``ota_reset`` shorts the output.
 
 A power-down loses every stored charge. While pd_analog or cmfb_reset is high,

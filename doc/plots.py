@@ -136,10 +136,9 @@ def settling_plot(signoff, output):
 
     figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6.4, 4.2), dpi=80)
     upper.plot((times[shown] - start) * 1e9, residue[shown], linewidth=0.8, color="tab:blue")
-    upper.set_xlabel("time from the sampling edge (ns)")
+    upper.set_xlabel(f"time from the edge that starts cycle {SETTLING_CYCLES[0]} (ns)")
     upper.set_ylabel("residue (V)")
-    upper.set_title(f"Residue settling, {SETTLING_CORNER} corner, whole macro with the drawn stage: "
-                    "sample, hold and two amplifies", fontsize=9)
+    upper.set_title(f"Residue settling at {SETTLING_CORNER}, whole macro with the drawn stage", fontsize=9)
 
     # Error of each large step against its settled value
     for cycle, colour in [(6, "tab:green"), (7, "tab:red"), (8, "tab:purple")]:
