@@ -128,10 +128,8 @@ W(5) to W(8) with its logic at the budget (Design failures, section Routed
 logic).
 
 The figures below come from the flow bench in the whole sign-off run of
-commit c087b02 (``.ci/run`` on a clean clone). The output drive was checked
-there against a single 6.8 kΩ. The per-process check above reads the same
-routed netlist, run by hand on that run's reports: the weakest margin is
-0.14 ns/pF, at ff_n40C_1v76.
+commit 996ac5c (``.ci/run`` on a clean clone). The smallest output drive
+margin is 0.14 ns/pF, at ff_n40C_1v76.
 
 =================================  ============  ==============================
 Figure                             Result        Where
@@ -141,7 +139,8 @@ hold_slack_ns                      0.217 ns      power.chain[2] at ff_n40C_1v95
 route_violations                   0             router 0, antenna nets 0
 Weakest output driver              buf_4         4.24 ns/pF at ss_n40C_1v60
 Die                                326 × 326 µm  40% core utilization
-CPU time of one flow run           52.1 min      NUM_CORES = 2
+CPU time of one flow run           39.1 min      NUM_CORES = 2 (52.1 in the
+                                                 run of c087b02)
 =================================  ============  ==============================
 
 A trial at 30% core utilization (placement density 0.45) routed clean too and

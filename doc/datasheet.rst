@@ -42,7 +42,7 @@ Block diagram
 
 The clock generator latches the logic's seventeen switch controls inside the
 non-overlap gap of each clock edge and drives every switch of the stage.
-``doc/blocks.rst`` gives each block's ports, the switch configurations and the
+Blocks and their ports gives each block's ports, the switch configurations and the
 cycle table.
 
 Ports
@@ -65,7 +65,7 @@ code[9:0]      out     offset binary, 512 at zero input
 valid          out     high for one cycle when code is new
 =============  ======  ========================================================
 
-The real-number model ``neeradix_adc`` (``doc/model.rst``) has only clk, pd,
+The real-number model ``neeradix_adc`` (Real-number model) has only clk, pd,
 vinp, vinn, code and valid. It resets itself at power-on and takes
 cal_avg = 2.
 
@@ -95,7 +95,8 @@ and converts the residue with the weights already measured. A conversion of
 vcm gives the offset, and the weights are then normalised to full scale once.
 Each measurement is averaged 4^cal_avg times. Weights 9 to 14 stay nominal.
 The first valid comes after the number of clock edges below, counted from the
-release of reset with pd low (model, ``CAL_AVG`` swept in Icarus).
+release of reset with pd low, from the model in Icarus with ``CAL_AVG`` swept
+by hand on commit f5e9543 (no committed bench makes this table).
 
 =======  =========  =======================
 cal_avg  Edges      Time at 6 MHz
@@ -113,11 +114,14 @@ Reset
 ~~~~~
 
 rst_n clears every register at once and loads the nominal weights, which
-are already normalised, so codes are sane before calibration. You can release
-it at any phase of clk. Its release passes through the same two-stage chain
-that synchronises pd, and standby holds the sequencer idle for three more
-edges, so a register that leaves reset one edge later than another changes
-nothing. The model has no rst_n and resets itself at power-on.
+are already normalised, so codes are sane before calibration. It may be
+released at any phase of clk. Its release passes through the same two-stage
+chain that synchronises pd, and standby then holds the sequencer idle for
+three more edges, in which every other register keeps its reset value or
+loads a constant. A register that leaves reset one edge later than another
+therefore ends in the same state. This follows from the logic's source; no
+simulation releases rst_n inside a flip-flop's recovery window, because the
+RTL has no timing. The model has no rst_n and resets itself at power-on.
 
 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -152,9 +156,202 @@ low).
 Electrical characteristics
 --------------------------
 
-RESULTS_TABLE
+Every figure below comes from one whole sign-off run, ``signoff run
+signoff/neeradix.toml`` by ``.ci/run`` on a clean clone of commit 996ac5c, except
+where the source names ``make spectrum``. The minimum and maximum are taken
+over the tt, slow and fast corners, and the typical value is at tt. "Drawn
+stage" means that the residue stage was simulated as the extraction of its
+drawn layout and the other blocks as their schematics with estimated wire
+loads. "Model" means the real-number model with its parameters from block
+simulations of the drawn stage at the same corner. The noise is an estimate
+from ``.noise``, because ngspice has no periodic noise analysis and its devices
+are silent in transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 8 31
+
+   * - Characteristic
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Resolution
+     -
+     - 10
+     -
+     - bit
+     -
+   * - Conversion rate (12 cycles at 6 MHz)
+     -
+     - 500
+     -
+     - kS/s
+     -
+   * - Calibrated error over six DC inputs, cal_avg = 0
+     -
+     - 0.73
+     - 1.33
+     - LSB
+     - drawn stage, converter bench
+   * - Calibrated error, ff, 85 °C, 1.71 V
+     -
+     -
+     - 0.53
+     - LSB
+     - drawn stage, converter bench
+   * - Calibrated error with mismatch, 3 samples at tt
+     -
+     -
+     - 0.87
+     - LSB
+     - drawn stage, converter bench
+   * - Model against transistors, each DC input
+     -
+     - 1
+     - 1
+     - LSB
+     - model and drawn stage, converter bench
+   * - SNDR, 1.2 Vpp near Nyquist, cal_avg = 2
+     - 58.33
+     - 58.83
+     - 59.34
+     - dB
+     - model, spectrum bench, 4096 conversions
+   * - SFDR, same record
+     - 80.45
+     - 80.45
+     - 82.24
+     - dB
+     - model, spectrum bench
+   * - ENOB, same record
+     - 9.40
+     - 9.48
+     - 9.56
+     - bit
+     - model, spectrum bench
+   * - DNL, code density
+     -
+     - 0.58
+     - 0.71
+     - LSB
+     - model, ``make spectrum`` on commit 6b243e8, 131072 conversions
+   * - INL, code density
+     -
+     - 0.71
+     - 0.71
+     - LSB
+     - model, ``make spectrum`` on commit 6b243e8
+   * - Input-referred noise
+     - 188
+     - 255
+     - 311
+     - µV rms
+     - estimate from ``.noise``, drawn stage
+   * - Active power of the analog blocks, 500 kS/s
+     - 0.69
+     - 0.74
+     - 1.10
+     - mW
+     - drawn stage, converter bench
+   * - Power-down current, five pins
+     - 0.009
+     - 0.014
+     - 0.12
+     - µA
+     - drawn stage, powerdown bench
+   * - Wake-up to a conversion within 1 LSB
+     -
+     - 2.67
+     - 2.67
+     - µs
+     - drawn stage, converter bench
+   * - Residue settling to 0.1% of the step
+     -
+     - 46.5
+     - 49.6
+     - ns
+     - drawn stage, settling bench
+   * - Comparator offset, σ of 30 samples at tt
+     -
+     - 2.55
+     -
+     - mV
+     - schematic Monte Carlo, comparator bench
+   * - Input-referred offset, 3σ of 30 samples at tt
+     -
+     - 7.8
+     -
+     - mV
+     - drawn stage, stage bench
+   * - OTA DC gain, outputs at 0.9 V and 0.9 ± 0.33 V
+     - 69.2
+     - 69.7
+     - 71.5
+     - dB
+     - drawn stage, loop bench
+   * - OTA and CMFB phase margin, hold and amplify
+     - 82.1
+     - 82.6
+     -
+     - deg
+     - drawn stage, loop bench
+   * - Calibration time to the first valid, cal_avg = 2
+     -
+     - 536
+     -
+     - µs
+     - model, Icarus, by hand on commit f5e9543
+   * - Setup slack of the routed logic, 5% derate
+     - 0.425
+     -
+     -
+     - ns
+     - flow bench, ss and ff Liberty corners
+   * - Hold slack of the routed logic, 5% derate
+     - 0.217
+     -
+     -
+     - ns
+     - flow bench, ss and ff Liberty corners
+
+The specification's limits are 3 LSB of calibrated error at every corner,
+56 dB of SNDR at the worst corner, 2 LSB between the model and the transistors,
+3 mW of active power at tt, 2 µA of power-down current at fast and 85 °C,
+3 µs of wake-up, 70 ns of settling at slow on the extracted stage and 5 mV of
+comparator offset σ. SFDR of 68 dB is the stretch goal.
 
 Plots
 -----
 
-PLOTS
+The plots are drawn by ``make plots`` (``doc/plots.py``) from the
+``make spectrum`` run on commit 6b243e8 and from the whole sign-off run of
+commit 996ac5c.
+
+.. figure:: dc_error.png
+
+   Calibrated DC error of the whole converter on transistors at tt, slow and
+   fast (drawn stage), and the model's code less the transistors' code on the
+   same inputs.
+
+.. figure:: spectrum_tt.png
+
+   Spectrum of a 1.2 Vpp input near Nyquist on the model at tt, 16384
+   conversions after calibration with cal_avg = 2 (``make spectrum``).
+
+.. figure:: linearity_tt.png
+
+   DNL and INL by code density on the model at tt, 131072 conversions of a
+   slow sine (``make spectrum``).
+
+.. figure:: settling.png
+
+   Residue settling of the whole macro at the slow corner, with the drawn
+   stage: the input sample, the hold and two amplify steps, and each step's
+   error against its settled value with the 0.1% band. The step after 83 ns
+   is the comparator's kick at the strobe.
+
+.. figure:: residue_stage_layout.png
+
+   Layout of the residue stage (``make layout``).

@@ -137,22 +137,23 @@ whose header names the command, and ``make plots`` draws
 plots need matplotlib and numpy under ``/usr/bin/python3`` (Debian's
 python3-matplotlib and python3-numpy).
 
-One run of ``make spectrum`` gave these figures on the model. It took
-9.1 minutes on two cores and 13.8 minutes of CPU time, of which the code
-density records were 3.2 minutes a corner.
+One run of ``make spectrum`` on commit 6b243e8 gave these figures on the model.
+It took about 9 minutes on two cores and 14 minutes of CPU time, of which the
+code density records were 3.2 minutes a corner.
 
 =========  =======  =======  =====  ===============  =======  =======
 Corner     SNDR     SFDR     ENOB   Worst spur       DNL      INL
            (dB)     (dB)            (dBc)            (LSB)    (LSB)
 =========  =======  =======  =====  ===============  =======  =======
-tt         58.84    80.42    9.48   −80.42, 5th      +0.53    +0.74
-slow       59.44    82.41    9.58   −82.41, none     +0.67    +0.71
-fast       58.24    78.57    9.38   −78.57, 5th      +0.69    +0.64
+tt         58.86    80.19    9.49   −80.19, 5th      −0.58    +0.71
+slow       59.50    81.74    9.59   −81.74, 5th      +0.71    +0.69
+fast       58.42    79.91    9.41   −79.91, 5th      +0.58    +0.63
 =========  =======  =======  =====  ===============  =======  =======
 
 The worst spur's harmonic is given where it falls on an aliased harmonic
-(2nd to 9th). No inner code is missing at any corner, and the lowest DNL is
-−0.52 LSB (tt). Each DNL carries the record's ±0.22 LSB resolution.
+(2nd to 9th). No inner code is missing at any corner, and the DNL of largest
+magnitude is given with its sign. Each DNL carries the record's ±0.22 LSB
+resolution.
 
 Planted fault
 -------------
@@ -162,27 +163,26 @@ the input select switches. The lvt NMOS alone does not pass the top of the
 input range at the slow corner, so the sampled levels are compressed and
 ``switch_a3`` moves from −1.3e−4 to −0.67 per V². SNDR on the model falls to
 22.6 dB at slow, against the 56 dB limit. At tt the NMOS still settles within
-the sampling cycle and the fault reads 58.69 dB, the same as the design, and
-at fast it reads 58.23 dB.
+the sampling cycle and the fault reads 58.83 dB, the same as the design, and
+at fast it reads 58.35 dB. These are the fault run's figures in the whole
+sign-off run of commit 996ac5c.
 
 Results
 -------
 
-These figures come from one run of the spectrum bench at each corner,
-``signoff sim signoff/neeradix.toml spectrum --corner CORNER --samples 0``, with
-the drawn residue stage and the other blocks as schematics. The model rows are
-met at every corner.
+These figures come from the spectrum bench at each corner in the whole
+sign-off run of commit 996ac5c, with the drawn residue stage and the other blocks
+as schematics. The model rows are met at every corner.
 
 ==============================  ========  ========  ========
 Figure                          tt        slow      fast
 ==============================  ========  ========  ========
-SNDR (dB)                       58.69     59.39     58.22
-SFDR (dB)                       80.85     79.90     80.19
-ENOB                            9.457     9.572     9.379
+SNDR (dB)                       58.83     59.34     58.33
+SFDR (dB)                       80.45     82.24     80.92
+ENOB                            9.480     9.564     9.397
 Noise estimate (µV rms)         254.6     187.9     310.8
 OTA gain (dB)                   69.73     69.44     69.16
 switch_a3 (1/V²)                −1.7e−4   −1.3e−4   −1.7e−4
-Parameter decks (CPU minutes)   1.5       1.8       1.1
 ==============================  ========  ========  ========
 
 Note that the noise estimate at fast, 311 µV rms, is above the architecture's

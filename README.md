@@ -57,27 +57,32 @@ edges after pd is released.
 
 ## Results
 
-Every figure below comes from one whole `signoff run` of
-`signoff/neeradix.toml` and `signoff/residue_stage.toml` by `.ci/run` on a
-clean clone of commit 9ec142d, which ended in `SIGNOFF OPEN` for
-`signoff/neeradix.toml` and `SIGNOFF PASS` for `signoff/residue_stage.toml`.
-"Drawn stage" means that the residue stage (OTA, CMFB and capacitor array) was
-simulated as the extraction of its drawn layout, and the other blocks as their
-schematics with estimated wire loads. The model is not built yet, so its rows
-are not measured.
+The datasheet (`doc/datasheet.rst`) gives the macro's timing and its
+electrical characteristics over the corners. Every figure below comes from one
+whole `signoff run` of `signoff/neeradix.toml` and `signoff/residue_stage.toml`
+by `.ci/run` on a clean clone of commit 996ac5c, which ended in `SIGNOFF PASS`
+for `signoff/neeradix.toml` and `SIGNOFF PASS` for
+`signoff/residue_stage.toml`. "Drawn stage" means that the residue stage (OTA,
+CMFB and capacitor array) was simulated as the extraction of its drawn layout,
+and the other blocks as their schematics with estimated wire loads. "Model"
+means the real-number model with its parameters from block simulations of the
+drawn stage at the same corner.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Calibrated error over six DC inputs, typical corner | ≤ 3 LSB | 0.73 LSB | tt | drawn stage |
-| Calibrated error over six DC inputs, every corner | ≤ 3 LSB | 1.33 LSB | slow (tt 0.73, fast 0.73) | drawn stage |
-| Calibrated error with mismatch, 3 samples | ≤ 3 LSB | 0.67 LSB | tt, sample 3 | drawn stage |
+| Calibrated error over six DC inputs, every corner | ≤ 3 LSB | 1.33 LSB | slow (tt 0.73, fast 1.00) | drawn stage |
+| Calibrated error with mismatch, 3 samples | ≤ 3 LSB | 0.87 LSB | tt, sample 2 | drawn stage |
 | Calibrated error at ff, 85 °C, 1.71 V (own row) | ≤ 3 LSB | 0.53 LSB | fast at 1.71 V | drawn stage |
+| Model against transistors, each DC input | ≤ 2 LSB | 1 LSB | tt and fast (slow 0) | model and drawn stage |
+| SNDR near Nyquist, cal_avg = 2 | ≥ 56 dB | 58.33 dB | fast (tt 58.83, slow 59.34) | model |
+| SFDR near Nyquist (stretch) | ≥ 68 dB | 80.45 dB | tt (slow 82.24, fast 80.92) | model |
 | Active power of the analog blocks | ≤ 3 mW | 0.74 mW | tt | drawn stage |
 | Wake-up to a conversion within 1 LSB | ≤ 3 µs | 2.67 µs | tt | drawn stage |
 | Power-down current, five pins | ≤ 2 µA | 0.12 µA | fast | drawn stage |
 | Residue settling to 0.1%, whole macro | ≤ 70 ns | 49.6 ns | slow | drawn stage |
 | Residue settling to 0.1%, stage alone | ≤ 70 ns | 50.5 ns | fast | extracted |
-| Stage settling with mismatch, 30 samples (own row) | ≤ 70 ns | 50.2 ns | tt, sample 28 | drawn stage |
+| Stage settling with mismatch, 30 samples (own row) | ≤ 70 ns | 50.2 ns | tt | drawn stage |
 | Hold gain with the clock generator's edges (own row) | 0.999 to 1.001 | 0.99916 | slow | drawn stage |
 | Input offset, 3σ of 30 samples (own row) | ±20 mV | 7.8 mV | tt | drawn stage |
 | Offset each bank adds to the residue, 3σ of 30 samples (own rows) | ±15.5 mV | 15.2 mV (A), 15.4 mV (B) | tt | drawn stage |
@@ -89,34 +94,39 @@ are not measured.
 | Switch time constant at vcm (own row) | ≤ 5 ns | 2.68 ns | slow | schematic |
 | Gate-line moves before the top plate opens, stale lines at the 3.9 ns budget, short overlaps (own rows) | 0 | 0 | every corner | drawn stage |
 | Wake-up with the CMFB capacitors at 0 V, vdda or across the rails (own row) | ≤ 1 LSB | 0.018 LSB | fast | drawn stage |
-| Model against transistors | ≤ 2 LSB | not measured | | model not built |
-| SNDR near Nyquist | ≥ 56 dB | not measured | | model not built |
-| SFDR near Nyquist (stretch) | ≥ 68 dB | not measured | | model not built |
-| Logic bench and reset test | 0 | not measured | | bench not built |
-| Routed logic slack and violations | ≥ 0 ns, 0 | not measured | | flow not built |
+| Failures of the logic bench around the model | 0 | 0 | | model and logic, Icarus |
+| Unknown outputs after reset, Icarus | 0 | 0 | | logic, Icarus |
+| Setup slack of the routed logic, 5% derate | ≥ 0 ns | 0.425 ns | ss, −40 °C, 1.60 V Liberty | routed logic |
+| Hold slack of the routed logic, 5% derate | ≥ 0 ns | 0.217 ns | ff, −40 °C, 1.95 V Liberty | routed logic |
+| Routing violations | 0 | 0 | | routed logic |
 
 The residue stage itself passes KLayout's and Magic's design rules with no
 error, matches its schematic in LVS, and the planted missing via3 on a summing
-node is caught by LVS.
+node is caught by LVS. The planted faults of `signoff/neeradix.toml` are
+caught: the bias switch removed (power-down current), the input select's PMOS
+left out (SNDR on the model at slow) and the forced decision's sign inverted
+in the logic (logic bench).
 
 ## Simulation time
 
 | Run | CPU time |
 |---|---|
-| `signoff/neeradix.toml`, 8 cores | 214.0 CPU minutes, 30.1 minutes of wall time |
-| `signoff/residue_stage.toml`, 8 cores | 1.7 CPU minutes, 0.6 minutes of wall time |
-| Whole `.ci/run`, tests included | 215.7 CPU minutes of sign-off, 31.1 minutes of wall time |
-| Seven converter runs in that run | 19.9 to 23.6 CPU minutes each, 151 in all |
+| `signoff/neeradix.toml`, 8 cores | 235.8 CPU minutes, 35.3 minutes of wall time |
+| `signoff/residue_stage.toml`, 8 cores | 1.5 CPU minutes, 0.5 minutes of wall time |
+| Whole `.ci/run`, tests included | 237.3 CPU minutes of sign-off, 37 minutes of wall time |
+| Seven converter runs in that run | 17.4 to 20.3 CPU minutes each for the transistor deck, and 0.9 for the parameter decks |
+| One flow run (bench flow) | 39.1 CPU minutes on 2 threads |
 
 A converter run (calibration, six DC conversions, power-down and three
-conversions, 61 µs of transient) is most of it. Side by side on one machine, a
-run of the first landing took 24.1 CPU minutes at tt and 24.4 at slow, and a
-run of the design before the summing-node short 13.9 and 16.1, which is 0.58 and
-0.66 of them. The short added 24 transistors to the clock generator and
-sampling switches. The aim was a third of the first landing's,
-and the benches of a whole run were to stay within about 120 CPU minutes. Both
-are still open (`cpu_budget` in `signoff/pending`), and the three attempts are
-in `doc/failures.rst`.
+conversions, 61 µs of transient, then the model's parameter decks and the
+model on the same inputs) is most of it, and the flow's detailed routing is
+the next largest. Side by side on one machine, a converter run of the first
+landing took 24.1 CPU minutes at tt and 24.4 at slow, and a run of the design
+before the summing-node short 13.9 and 16.1, which is 0.58 and 0.66 of them.
+The short added 24 transistors to the clock generator and sampling switches.
+The aim was a third of the first landing's, and the benches of a whole run
+were to stay within about 120 CPU minutes. Both are still open (`cpu_budget`
+in `signoff/pending`), and the three attempts are in `doc/failures.rst`.
 
 ## Gain slope
 
@@ -182,9 +192,11 @@ listed in `signoff/pending`.
 |---|---|
 | `circuits/` | one SPICE subcircuit per block, and the levels `residue_stage` and `adc_core` |
 | `rtl/` | the logic, `neeradix_logic` |
+| `model/` | the real-number model `neeradix_adc` for chip simulations |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for the logic |
 | `bench/` | testbenches, their stimulus and measurement scripts |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurements, the logic testbench and the planted faults |
 | `layout/` | the residue stage's layout script and its picture's generator |
 | `crossings/` | the crossing corners, run by `make crossings` outside CI |
-| `doc/` | block ports, design review, design failures and the layout picture |
+| `doc/` | datasheet, block ports, model, spectrum, design review, design failures, and the plots with their generator |
