@@ -77,7 +77,8 @@ radix_a, radix_b   1.9283        calibrated radix of 1.927, solved for
                                  the open-loop ratio at 69 dB
 dac_a, dac_b       0.5756 V      (radix − 1) Vr, with Vr = 0.62 V
 sampling_gain      0.9995        hold gain of 0.99916 times (1 + 1/A)
-switch_a3          0 1/V²        no block figure yet
+switch_a3          0 1/V²        an ideal switch; the parameter runs
+                                 give the measured term
 noise_rms          250 µV        input-referred noise budget, an estimate
                                  from .noise
 input_offset       0 V           no mismatch at the typical corner

@@ -71,8 +71,8 @@ module neeradix_adc #(
     //     results times (1 + 1/ota_gain)
     //   settling_error 2e-5, an exponential tail that reaches 0.1% at 50 ns
     //     (the settling row's reading) and is strobed 78 ns after its step
-    //   noise_rms 250 uV, the architecture's input-referred noise budget
-    //   switch_a3 0, as no block figure exists yet
+    //   noise_rms 250 uV, the input-referred noise budget
+    //   switch_a3 0, an ideal switch; the parameter runs give the measured term
     //   input_offset, threshold_a, threshold_b and comparator_offset 0, as
     //     no mismatch is drawn at the typical corner
     initial begin
