@@ -388,6 +388,14 @@ Model parameter runs and spectrum testbench
      - The extraction flattens the OTA into the stage, so ``xstage.xota.cmfb``
        becomes ``xstage.xota_cmfb``.
      - The decks take the node name from the run's netlist.
+   * - The model's first amplify counted the hold gain twice, so bank A's
+       residue slope was about 0.08% low against the transistors'.
+     - The stage fit takes bank A's radix as the first residue's slope over
+       the sampled input, which already carries the hold gain, and the model
+       amplifies the held value.
+     - The parameter runs divide bank A's fitted slope by the hold gain before
+       solving for the open-loop radix. The round-trip test of ``open_loop``
+       uses a hold gain other than one, so it fails on the old form.
    * - The noise estimate at fast is 311 µV rms, above the architecture's
        250 µV budget at fast and 85 °C.
      - Most of it is the OTA's noise on the residue that the next bank samples
