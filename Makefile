@@ -2,7 +2,7 @@
 
 CONFIG := signoff/neeradix.toml
 CROSSINGS := crossings/neeradix-crossings.toml
-CROSSING_CORNERS := slow,slow_1v89,fast_1v71,slow_passives_low,fast_passives_high
+CROSSING_CORNERS := slow,slow_1v89,fast_1v71,slow_passives_low,fast_passives_high,fast_cold,slow_hot
 SIGNOFF_CORES ?= 8
 PYTHON_EXE ?= /opt/eda/bin/python3
 RTL := $(sort $(wildcard rtl/*.sv))
