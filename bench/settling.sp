@@ -1,5 +1,5 @@
 neeradix residue settling
-* A fixed control pattern drives the macro through two conversions and the
+* A fixed control pattern drives the macro through two conversions and one more held input, and the
 * output is written for bench/settling.py, which prints the settling time of
 * each measured cycle. The comparator and the sampling bank load the stage.
 
@@ -12,9 +12,13 @@ neeradix residue settling
 .param logic_delay=1p logic_drive=6.8k
 .param period={1/6e6}
 
-* Input steps from +0.01 V to 0.2988 V at the falling edge of pattern cycle 4
-vsrc_vinp vinp_source 0 pwl(0 0.905 {20n+4.5*period} 0.905 {20n+4.5*period+2n} 1.0494)
-vsrc_vinn vinn_source 0 pwl(0 0.895 {20n+4.5*period} 0.895 {20n+4.5*period+2n} 0.7506)
+* Input steps from +0.01 V to 0.2988 V at the falling edge of pattern cycle 4,
+* and to -0.2988 V 10 ns into pattern cycle 9, after cycle 8's settled value
+* is taken and while bank A tracks
+vsrc_vinp vinp_source 0 pwl(0 0.905 {20n+4.5*period} 0.905 {20n+4.5*period+2n} 1.0494
++ {20n+9*period+10n} 1.0494 {20n+9*period+12n} 0.7506)
+vsrc_vinn vinn_source 0 pwl(0 0.895 {20n+4.5*period} 0.895 {20n+4.5*period+2n} 0.7506
++ {20n+9*period+10n} 0.7506 {20n+9*period+12n} 1.0494)
 
 * Clock, reset and power
 * Reset ends before the first clk edge, which starts pattern cycle 0. Held
@@ -25,7 +29,7 @@ vsrc_pd pd 0 0
 
 * KLU solves the macro's matrix faster than the default solver.
 .option klu
-.tran 0.2n 1.53u
+.tran 0.2n 1.86u
 .control
 * Keep trtol at 7
 * ngspice lowers it to 1 in a deck with XSPICE devices, which adds time steps

@@ -88,11 +88,23 @@ class SettlingScript(unittest.TestCase):
         for seconds in figures["settle_ns"]:
             self.assertAlmostEqual(seconds, 10 * math.log(1000), delta=0.1)
 
-    def test_hold_gain_follows_the_held_value(self):
+    def test_hold_gain_follows_the_held_values(self):
         finals = dict(settling.IDEAL)
         finals[settling.HOLD_CYCLE] = 1.002 * settling.HOLD_INPUT
+        finals[settling.NEGATIVE_HOLD_CYCLE] = -1.002 * settling.HOLD_INPUT
         figures = run_script(finals, deck_stop())
         self.assertAlmostEqual(figures["hold_gain"][0], 1.002, delta=1e-4)
+        self.assertAlmostEqual(figures["hold_offset_mv"][0], 0.0, delta=0.01)
+
+    def test_offset_does_not_read_as_gain(self):
+        print("hold of a known gain with 0.3 mV of offset")
+        finals = dict(settling.IDEAL)
+        finals[settling.HOLD_CYCLE] = 0.9995 * settling.HOLD_INPUT + 0.3e-3
+        finals[settling.NEGATIVE_HOLD_CYCLE] = -0.9995 * settling.HOLD_INPUT + 0.3e-3
+        figures = run_script(finals, deck_stop())
+        self.assertAlmostEqual(figures["hold_gain"][0], 0.9995, delta=2e-5)
+        self.assertAlmostEqual(figures["hold_offset_mv"][0], 0.3, delta=0.01)
+
 
     def test_run_too_short_fails(self):
         last = max(settling.IDEAL)
@@ -105,6 +117,31 @@ class SettlingScript(unittest.TestCase):
             with signoff_dir(folder), self.assertRaises(SystemExit):
                 with contextlib.redirect_stderr(io.StringIO()):
                     settling.main()
+
+
+class HoldSlope(unittest.TestCase):
+    def test_known_gain_and_offset(self):
+        gain, offset = settling.hold_slope(0.3 * 1.001 + 0.002, -0.3 * 1.001 + 0.002, 0.3)
+        self.assertAlmostEqual(gain, 1.001, places=9)
+        self.assertAlmostEqual(offset, 0.002, places=9)
+
+    def test_swapped_polarities_change_the_sign(self):
+        gain, offset = settling.hold_slope(-0.3, 0.3, 0.3)
+        self.assertAlmostEqual(gain, -1.0, places=9)
+        self.assertAlmostEqual(offset, 0.0, places=9)
+
+    def test_unequal_halves_in_both_orders(self):
+        # A hold that is 2% larger on one side reads 1% of gain and a 3 mV offset either way round.
+        high, _ = settling.hold_slope(0.306, -0.3, 0.3)
+        low, _ = settling.hold_slope(0.3, -0.306, 0.3)
+        self.assertAlmostEqual(high, 1.01, places=9)
+        self.assertAlmostEqual(low, 1.01, places=9)
+        self.assertAlmostEqual(settling.hold_slope(0.306, -0.3, 0.3)[1], 0.003, places=9)
+        self.assertAlmostEqual(settling.hold_slope(0.3, -0.306, 0.3)[1], -0.003, places=9)
+
+    def test_no_input_span_fails(self):
+        with self.assertRaises(settling.measure.MeasureError):
+            settling.hold_slope(0.3, -0.3, 0.0)
 
 
 class SettlingDeck(unittest.TestCase):
@@ -132,6 +169,18 @@ class SettlingDeck(unittest.TestCase):
         self.assertGreater(step, cycle_start(first) + settling.PERIOD - settling.SETTLED_MARGIN)
         self.assertLess(step + 2e-9, cycle_start(settling.HOLD_CYCLE - 1))
         self.assertAlmostEqual((step - settling.FIRST_EDGE) % settling.PERIOD, settling.PERIOD / 2, delta=1e-9)
+
+    def test_negative_input_steps_inside_its_sampling_cycle(self):
+        # The second step comes after cycle 8's settled value and early in
+        # the cycle that samples it.
+        with open(DECK) as handle:
+            text = handle.read()
+        cycles, extra = re.search(r"\{20n\+([0-9.]+)\*period\+([0-9.]+)n\} 1\.0494 ", text).groups()
+        step = 20e-9 + float(cycles) * settling.PERIOD + float(extra) * 1e-9
+        sampling = settling.NEGATIVE_HOLD_CYCLE - 1
+        self.assertGreater(step, cycle_start(sampling - 1) + settling.PERIOD - settling.SETTLED_MARGIN)
+        self.assertGreater(step, cycle_start(sampling))
+        self.assertLess(step + 2e-9, cycle_start(sampling) + settling.PERIOD / 4)
 
 if __name__ == "__main__":
     unittest.main()

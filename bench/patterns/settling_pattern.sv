@@ -42,16 +42,17 @@ module settling_pattern (
     // Cycle 0 resets the CMFB. Cycles 1 to 4 convert +0.01 V: the first
     // amplify steps the output to -0.557 V. Cycles 5 to 8 convert 0.2988 V:
     // r(1) is near zero and D(2) = D(1), so in cycle 8 the load bank's Cs
-    // swings from vrefp.
+    // swings from vrefp. Cycles 9 and 10 sample and hold -0.2988 V, so that
+    // the hold gain is a slope over both polarities and offset drops out.
     function automatic logic [18:0] configuration(input int cycle);
         case (cycle)
             0:       return IDLE | CMFB_RESET;
-            1, 5:    return A_SAMPLE_INPUT | B_SAMPLE_OUTPUT | OTA_RESET;
-            2, 6:    return A_HOLD | B_SAMPLE_OUTPUT;
-            3, 7:    return A_AMPLIFY_POS | B_SAMPLE_OUTPUT;
-            4:       return B_AMPLIFY_NEG | A_SAMPLE_OUTPUT;
-            8:       return B_AMPLIFY_POS | A_SAMPLE_OUTPUT;
-            default: return IDLE;
+            1, 5, 9:  return A_SAMPLE_INPUT | B_SAMPLE_OUTPUT | OTA_RESET;
+            2, 6, 10: return A_HOLD | B_SAMPLE_OUTPUT;
+            3, 7:     return A_AMPLIFY_POS | B_SAMPLE_OUTPUT;
+            4:        return B_AMPLIFY_NEG | A_SAMPLE_OUTPUT;
+            8:        return B_AMPLIFY_POS | A_SAMPLE_OUTPUT;
+            default:  return IDLE;
         endcase
     endfunction
 
