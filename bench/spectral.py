@@ -100,6 +100,13 @@ def spectrum(record, signal_bin):
     }
 
 
+def level_dbfs(amplitude, bits=10):
+    """Level of a sine of `amplitude` codes against the full-scale sine."""
+    if not amplitude > 0:
+        raise SpectralError(f"a sine of {amplitude} codes has no level")
+    return 20 * math.log10(amplitude / 2 ** (bits - 1))
+
+
 def transition_levels(record, bits=10):
     """Code transition levels of a sine record by code density.
 

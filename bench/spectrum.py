@@ -7,9 +7,15 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spectral  # noqa: E402
 
+# Sine level
+# Record 0.5 dB below full scale, so that offset and gain error clip no sample.
+FULL_SCALE = 0.6
+LEVEL_DBFS = -0.5
+AMPLITUDE = round(FULL_SCALE * 10 ** (LEVEL_DBFS / 20), 5)
+
 # Records: conversions and sine cycles, the cycles prime to the conversions
-SHORT = {"conversions": 4096, "cycles": 2039, "amplitude": 0.6}
-LONG = {"conversions": 16384, "cycles": 8179, "amplitude": 0.6}
+SHORT = {"conversions": 4096, "cycles": 2039, "amplitude": AMPLITUDE}
+LONG = {"conversions": 16384, "cycles": 8179, "amplitude": AMPLITUDE}
 
 # Slow sine for code density, 1% past full scale so that both end codes
 # collect the overdrive
@@ -40,6 +46,7 @@ def print_spectrum(figures):
     kind = f"harmonic {harmonic}" if harmonic else "not a harmonic"
     frequency = figures["spur_bin"] * SAMPLE_RATE / figures["size"]
     print(f"worst spur at bin {figures['spur_bin']} ({frequency / 1e3:.2f} kHz, {kind})")
+    print(f"signal_dbfs = {spectral.level_dbfs(figures['signal_amplitude']):.2f}")
     print(f"sndr_db = {figures['sndr_db']:.2f}")
     print(f"sfdr_db = {figures['sfdr_db']:.2f}")
     print(f"enob = {figures['enob']:.3f}")
@@ -80,7 +87,7 @@ def report(arguments):
              "# (bench/spectrum.py report). Model parameters come from block decks at each corner,",
              "# with the residue stage as its extracted layout. The noise is an estimate from .noise.",
              f"# Spectrum: {LONG['conversions']} conversions after calibration (cal_avg 2), "
-             f"{LONG['cycles']} cycles of a {2 * LONG['amplitude']:.1f} Vpp sine "
+             f"{LONG['cycles']} cycles of a {2 * LONG['amplitude']:.4f} Vpp sine at {LEVEL_DBFS} dBFS "
              f"({LONG['cycles'] * SAMPLE_RATE / LONG['conversions'] / 1e3:.2f} kHz), rectangular window.",
              f"# Code density: {DENSITY['conversions']} conversions of a {2 * DENSITY['amplitude']:.3f} Vpp sine "
              f"({DENSITY['cycles'] * SAMPLE_RATE / DENSITY['conversions']:.0f} Hz), DNL resolution "

@@ -28,7 +28,7 @@ module spectrum_record;
         if (!$value$plusargs("conversions=%d", conversions)) conversions = 4096;
         if (!$value$plusargs("cycles=%d", cycles)) cycles = 2039;
         if (!$value$plusargs("skip=%d", skip)) skip = 4;
-        if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.6;
+        if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.56644;
         if (!$value$plusargs("record=%s", path)) path = "record.txt";
         if (conversions < 16 || cycles < 1 || cycles >= conversions)
             $fatal(1, "spectrum_record: %0d cycles in %0d conversions is no record", cycles, conversions);

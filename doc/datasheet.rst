@@ -213,7 +213,7 @@ are silent in transient.
      - 1
      - LSB
      - model and drawn stage, converter bench
-   * - SNDR, 1.2 Vpp near Nyquist, cal_avg = 2
+   * - SNDR, −0.5 dBFS (1.133 Vpp) near Nyquist, cal_avg = 2
      - 58.33
      - 58.83
      - 59.34
@@ -337,7 +337,7 @@ commit 996ac5c.
 
 .. figure:: spectrum_tt.png
 
-   Spectrum of a 1.2 Vpp input near Nyquist on the model at tt, 16384
+   Spectrum of a −0.5 dBFS (1.133 Vpp) input near Nyquist on the model at tt, 16384
    conversions after calibration with cal_avg = 2 (``make spectrum``).
 
 .. figure:: linearity_tt.png

@@ -93,8 +93,10 @@ The spectrum bench runs the parameter decks, builds the model with the
 project's logic (``iverilog -g2012``) and drives it from
 ``bench/spectrum_record.sv`` with CAL_AVG = 2, pd low from time zero and the
 noise on with seed 1. After calibration it skips four conversions and records
-4096 codes of a 1.2 Vpp differential sine of 2039 cycles in the record
-(248.9 kHz at 500 kS/s). The sine is set half a clock period ahead, so the
+4096 codes of a 1.133 Vpp differential sine of 2039 cycles in the record
+(248.9 kHz at 500 kS/s). The sine is 0.5 dB below full scale (−0.5 dBFS),
+because at full scale the converter's offset and gain error clipped about
+1.4% of the samples at code 1023. The sine is set half a clock period ahead, so the
 value present before each rising edge is the sine at that edge's nominal time.
 The phase comes from the edge count, because the 1 ps rounding of the half
 period would break the record's coherence.
@@ -106,14 +108,15 @@ the signal lies in exactly one bin and no leakage band is kept around it. DC
 distortion, and the worst spur is the largest of them. A record whose largest
 bin is not the signal's fails.
 
-=============  ==================================================
-Figure         Definition
-=============  ==================================================
-``sndr_db``    signal power over all other bins but DC
-``sfdr_db``    signal power over the largest other bin
-``enob``       (SNDR − 1.76) / 6.02
-``spur_dbc``   largest other bin against the signal
-=============  ==================================================
+===============  ==================================================
+Figure           Definition
+===============  ==================================================
+``signal_dbfs``  sine amplitude in codes against 512 codes, in dB
+``sndr_db``      signal power over all other bins but DC
+``sfdr_db``      signal power over the largest other bin
+``enob``         (SNDR − 1.76) / 6.02
+``spur_dbc``     largest other bin against the signal
+===============  ==================================================
 
 ``sndr_db`` is held to the specification's 56 dB at every corner, and
 ``sfdr_db`` is the stretch row.

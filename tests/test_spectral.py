@@ -101,6 +101,25 @@ class SpectrumTest(unittest.TestCase):
                 spectral.spectrum(record, CYCLES)
 
 
+class LevelTest(unittest.TestCase):
+    def test_full_scale_and_half(self):
+        print("a 512-code sine is 0 dBFS and a 256-code one -6.02 dBFS")
+        self.assertAlmostEqual(spectral.level_dbfs(512.0), 0.0, places=9)
+        self.assertAlmostEqual(spectral.level_dbfs(256.0), -6.0206, places=4)
+
+    def test_recorded_sine_level(self):
+        print("a quantised sine of 483.4 codes reads -0.5 dBFS")
+        amplitude = 512 * 10 ** (-0.5 / 20)
+        codes = numpy.round(511.5 + amplitude * sine())
+        figures = spectral.spectrum(codes, CYCLES)
+        self.assertAlmostEqual(spectral.level_dbfs(figures["signal_amplitude"]), -0.5, delta=0.01)
+
+    def test_no_signal_fails(self):
+        for amplitude in (0.0, -3.0, float("nan")):
+            with self.assertRaises(spectral.SpectralError):
+                spectral.level_dbfs(amplitude)
+
+
 class RecordFileTest(unittest.TestCase):
 
     def write(self, text):
