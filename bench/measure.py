@@ -259,34 +259,62 @@ def cycle_settling(times, values, start, strobe, settled_at, fraction):
     return seconds, step, error
 
 
-def early_moves(edges, top_plate, lines, level, window):
-    """Count gate-line moves that come before the sampling top plate opens.
+def conduction(wave, threshold, pmos=False):
+    """A gate line as its device's overdrive past `threshold`, in volts,
+    positive while the device conducts. A PMOS gate line's sign is turned,
+    so that every device rises through zero when it starts to conduct."""
+    times, values = wave
+    if not times or len(times) != len(values):
+        raise MeasureError("empty or ragged gate-line waveform")
+    sign = -1.0 if pmos else 1.0
+    return times, [sign * (value - threshold) for value in values]
 
-    At each clk rising edge the top plate opens when the first of the
-    `top_plate` lines (time, volts waveforms) falls through `level`. Every
-    crossing of `level` by one of `lines` must lie within `window` seconds
-    after an edge and not before that edge's opening; a crossing anywhere
-    else counts too. Returns (count, smallest lead in seconds).
+
+def early_moves(edges, top_plates, lines, level, window):
+    """Count gate-line moves that come before the sampling top plates open.
+
+    Each of `top_plates` is one switch, given as the (time, volts) waveforms
+    of its devices' gates, each rising through `level` when its device starts
+    to conduct. A switch that turns off within `window` seconds after a clk
+    rising edge opens at the last of its devices' falling crossings, and the
+    top plates are open at the latest such opening after that edge. Every
+    crossing of `level` by one of `lines`, and every top-plate device turning
+    on, must lie within `window` after an edge and not before that edge's
+    opening; a crossing anywhere else counts too. Returns (count, smallest
+    lead of `lines` in seconds).
     """
+    def owner(t):
+        return next((edge for edge in edges if edge <= t <= edge + window), None)
+
     opened = {}
     for edge in edges:
-        opens = [t for times, values in top_plate
-                 for t in crossings(times, values, level, rising=False) if edge <= t <= edge + window]
-        if not opens:
+        openings = []
+        for switch in top_plates:
+            falls = [t for times, values in switch
+                     for t in crossings(times, values, level, rising=False) if edge <= t <= edge + window]
+            if falls:
+                openings.append(max(falls))
+        if not openings:
             raise MeasureError(f"no top plate opens after the edge at {edge:.4g} s")
-        opened[edge] = min(opens)
+        opened[edge] = max(openings)
+
     count = 0
     lead = math.inf
-    for times, values in lines:
-        for rising in (True, False):
-            for t in crossings(times, values, level, rising):
-                owner = [edge for edge in edges if edge <= t <= edge + window]
-                if not owner:
-                    count += 1
-                    continue
-                lead = min(lead, t - opened[owner[0]])
-                if t < opened[owner[0]]:
-                    count += 1
+    moves = [(t, True) for times, values in lines
+             for rising in (True, False) for t in crossings(times, values, level, rising)]
+    for switch in top_plates:
+        for times, values in switch:
+            moves += [(t, False) for t in crossings(times, values, level, rising=True)]
+            count += sum(owner(t) is None for t in crossings(times, values, level, rising=False))
+    for t, timed in moves:
+        edge = owner(t)
+        if edge is None:
+            count += 1
+            continue
+        if timed:
+            lead = min(lead, t - opened[edge])
+        if t < opened[edge]:
+            count += 1
     return count, lead
 
 
@@ -311,39 +339,55 @@ def short_clearance(edges, short, lines, level, window):
     """Check the summing-node short against the lines that join a bank to
     the summing nodes.
 
-    After a clk edge, within `window` seconds, `short` (time, volts) may
-    rise once through `level`. It must rise after every one of `lines` has
-    fallen and fall again before any of them rises, and a line that stays
-    above `level` through the pulse also overlaps it. An edge without a
-    pulse is skipped, and a run without any pulse fails. Returns
-    (overlapping pulses, smallest clearance in seconds, pulses).
+    `short` holds the (time, volts) waveforms of the short's device gates,
+    and `lines` those of the top_sum devices, each rising through `level`
+    when its device starts to conduct. After a clk edge, within `window`
+    seconds, each short device may turn on once and off again, and the short
+    conducts from the first turning on to the last turning off. That pulse
+    must start after every one of `lines` has turned off and end before any
+    of them turns on. A line that conducts through the middle of the pulse,
+    or a short device that conducts at the edge or at the end of the window,
+    overlaps too. An edge without a pulse is skipped, and a run without any
+    pulse fails. Returns (overlapping pulses, smallest clearance in seconds,
+    pulses, shortest pulse in seconds).
     """
-    times, values = short
     overlaps = 0
     pulses = 0
     clearance = math.inf
+    shortest = math.inf
     for edge in edges:
         def inside(t):
             return edge <= t <= edge + window
-        rises = [t for t in crossings(times, values, level, rising=True) if inside(t)]
-        falls = [t for t in crossings(times, values, level, rising=False) if inside(t)]
-        if not rises and not falls:
+        rises, falls = [], []
+        for times, values in short:
+            up = [t for t in crossings(times, values, level, rising=True) if inside(t)]
+            down = [t for t in crossings(times, values, level, rising=False) if inside(t)]
+            if not up and not down:
+                continue
+            if len(up) != 1 or len(down) != 1 or down[0] < up[0]:
+                raise MeasureError(f"no single short pulse after the edge at {edge:.4g} s")
+            rises += up
+            falls += down
+        stuck = any(interpolate(times, values, at) > level
+                    for times, values in short for at in (edge, edge + window))
+        if not rises:
+            overlaps += stuck
             continue
-        if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
-            raise MeasureError(f"no single short pulse after the edge at {edge:.4g} s")
         pulses += 1
+        start, stop = min(rises), max(falls)
         opened = [t for line_times, line_values in lines
                   for t in crossings(line_times, line_values, level, rising=False) if inside(t)]
         closed = [t for line_times, line_values in lines
                   for t in crossings(line_times, line_values, level, rising=True) if inside(t)]
-        before = rises[0] - max(opened) if opened else math.inf
-        after = min(closed) - falls[0] if closed else math.inf
-        middle = (rises[0] + falls[0]) / 2
+        before = start - max(opened) if opened else math.inf
+        after = min(closed) - stop if closed else math.inf
+        middle = (start + stop) / 2
         held = any(interpolate(line_times, line_values, middle) > level for line_times, line_values in lines)
         margin = min(before, after)
-        if margin < 0 or held:
+        if margin < 0 or held or stuck:
             overlaps += 1
         clearance = min(clearance, margin)
+        shortest = min(shortest, stop - start)
     if not pulses:
         raise MeasureError("the summing-node short never pulsed")
-    return overlaps, clearance, pulses
+    return overlaps, clearance, pulses, shortest

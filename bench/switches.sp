@@ -1,15 +1,16 @@
 neeradix switch on-resistance
-* Each switch of bank A side p (and the DAC pair, the input bus and the OTA
-* reset) is turned on alone and swept from 0.55 to 1.25 V with 1 mV across
-* it. Each switch is judged over the levels it passes and printed as the time
-* constant on the capacitance it drives at cap high: the switches in the
-* residue's loop and input path against 2 ns, the ones at vcm against 5 ns.
+* Each switch of bank A side p (and the DAC pair, the input bus, the OTA
+* reset and the summing-node short) is turned on alone and swept from 0.55 to
+* 1.25 V with 1 mV across it. Each switch is judged over the levels it
+* passes and printed as the time constant on the capacitance it drives at cap
+* high: the switches in the residue's loop and input path against 2 ns, the
+* ones at vcm against 5 ns.
 
 .include ../circuits/sampling_switches.sp
 
 * Keep delta at 1 mV: the control section divides 1e-3 by each current
 .param delta=1m
-.param on_top_vcm=0 on_top_sum=0 on_input=0 on_outputs=0 on_dac=0 on_select_vin=0 on_select_vcm=0 on_reset=0
+.param on_short=0 on_top_vcm=0 on_top_sum=0 on_input=0 on_outputs=0 on_dac=0 on_select_vin=0 on_select_vcm=0 on_reset=0
 .param drive_top=0 drive_bottom=0 drive_sum=0 drive_out=0
 
 vvdda vdda 0 {vdd}
@@ -74,8 +75,8 @@ vg_select_vin select_vin 0 {vdd*on_select_vin}
 vg_select_vin_b select_vin_b 0 {vdd*(1-on_select_vin)}
 vg_select_vcm select_vcm 0 {vdd*on_select_vcm}
 vg_select_vcm_b select_vcm_b 0 {vdd*(1-on_select_vcm)}
-vg_sum_short sum_short 0 0
-vg_sum_short_b sum_short_b 0 {vdd}
+vg_sum_short sum_short 0 {vdd*on_short}
+vg_sum_short_b sum_short_b 0 {vdd*(1-on_short)}
 
 xswitches vinp vinn vcm vrefp vrefn sump sumn outp outn top_a_p top_a_n top_b_p top_b_n cs_a_p cs_a_n cf_a_p cf_a_n cs_b_p cs_b_n cf_b_p cf_b_n
 + a_top_vcm a_top_vcm_b a_top_sum a_top_sum_b a_input a_input_b a_cs_out a_cs_out_b a_cf_out a_cf_out_b a_dac_pos a_dac_pos_b a_dac_neg a_dac_neg_b
@@ -214,5 +215,25 @@ let range_kohm = swept_ohm/1000
 echo "reset_kohm = $&kohm"
 echo "reset_range_kohm = $&range_kohm"
 echo "vcm_tau_ns = $&tau"
+alterparam on_reset=0
+alterparam drive_sum=0
+
+* Summing-node short, at vcm, on the two summing nodes in series (0.25 pF)
+alterparam on_short=1
+alterparam drive_sum=1
+reset
+dc vlevel 0.55 1.25 0.01
+let r = 1e-3/i(vport_sumn)
+meas dc swept_ohm max r
+meas dc judged_ohm max r from=0.85 to=0.95
+let tau = judged_ohm*0.25e-12*1e9
+let kohm = judged_ohm/1000
+let range_kohm = swept_ohm/1000
+echo "short_kohm = $&kohm"
+echo "short_range_kohm = $&range_kohm"
+echo "short_tau_ns = $&tau"
+alterparam on_short=0
+alterparam drive_sum=0
+
 .endc
 .end

@@ -34,9 +34,39 @@ DECK
     run_deck "$name"
 }
 
+# Find each switch device's threshold at this corner
+python3 "$root/bench/timing.py" thresholds "$SIGNOFF_HEADER" "${SIGNOFF_VDD:?SIGNOFF_VDD is not set}" > "$folder/thresholds.sp"
+echo "finding the switch thresholds"
+run_deck thresholds
+
+# Equalise the summing nodes in one pulse of the short
+{
+    echo "* neeradix summing-node short"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    cat <<DECK
+.include $root/bench/timing_short.sp
+.control
+set num_threads=1
+run
+let difference = v(sump) - v(sumn)
+meas tran before find difference at=28n
+meas tran after find difference at=40n
+let half = v(sum_short) - v(vdda)/2
+meas tran pulse_on when half=0 rise=1
+meas tran pulse_off when half=0 fall=1
+echo "short equalised before $&before after $&after on $&pulse_on off $&pulse_off"
+.endc
+.end
+DECK
+} > "$folder/equalise.sp"
+echo "pulsing the summing-node short"
+run_deck equalise
+
 # Zero delay, then the logic's budget
 simulate immediate 1p
 simulate budget "$(python3 "$root/bench/timing.py" delay "$folder/immediate.txt")"
 
 # Count early moves and stale lines
-python3 "$root/bench/timing.py" report "$folder/immediate.txt" "$folder/budget.txt"
+python3 "$root/bench/timing.py" report "$folder/thresholds.log" "$folder/immediate.txt" "$folder/budget.txt"
+python3 "$root/bench/timing.py" equalised "$folder/equalise.log"

@@ -10,4 +10,4 @@ vsrc_pd pd 0 0
 * Run to the end of the last checked cycle, with steps of at most 5 ns
 * The gate lines and controls move only at the edges, where the step control
 * takes far shorter steps anyway.
-.tran 1n 5.03u 0 5n
+.tran 1n 4.03u 0 5n

@@ -33,9 +33,14 @@ xclock_p clock clock_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 
 * falling one, so a clock edge costs the simulator a few events rather than a
 * ripple through a long line. delay1 opens the middle phase, delay2 the main
 * phase, delay3 opens the latch window and delay4 ends the gap.
+* The ramps are fastest at ff, -40 C and 1.89 V, where a 3 um delay3 closed
+* the latches 3.33 ns after the clk pin, inside the logic's 3.9 ns budget.
+* delay3 is 8 um long, so that the latches close at least 4.7 ns after the clk
+* pin at every point of the ranges, and the summing-node short, which delay3
+* ends, lasts over 4 ns at slow, where it is 2.8 kohm.
 xdelay1 clock delay1 vdda vss clock_generator_delay length=1.8 drive=2
 xdelay2 delay1 delay2 vdda vss clock_generator_delay length=0.8 drive=3
-xdelay3 delay2 delay3 vdda vss clock_generator_delay length=3 drive=2
+xdelay3 delay2 delay3 vdda vss clock_generator_delay length=8 drive=2
 xdelay4 delay3 delay4 vdda vss clock_generator_delay length=4 drive=2
 xclose_n close_b delay4 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xclose_p close_b delay4 vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

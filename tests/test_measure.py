@@ -306,6 +306,27 @@ class CycleSettling(unittest.TestCase):
             measure.cycle_settling(times, values, self.start, self.start + self.period, self.start + 100e-9, 1e-3)
 
 
+class Conduction(unittest.TestCase):
+    def test_nmos_line_conducts_above_its_threshold(self):
+        times, values = measure.conduction(([0.0, 1e-9], [0.0, 1.8]), 1.2)
+        self.assertEqual(times, [0.0, 1e-9])
+        self.assertAlmostEqual(values[0], -1.2)
+        self.assertAlmostEqual(values[1], 0.6)
+
+    def test_pmos_line_conducts_below_its_threshold(self):
+        rising_gate = ([0.0, 1e-9, 2e-9], [0.0, 0.9, 1.8])
+        times, values = measure.conduction(rising_gate, 0.45, pmos=True)
+        self.assertAlmostEqual(values[0], 0.45)
+        self.assertAlmostEqual(values[2], -1.35)
+        turned_off = measure.crossings(times, values, 0.0, rising=False)
+        self.assertEqual(len(turned_off), 1)
+        self.assertAlmostEqual(turned_off[0], 0.5e-9, delta=1e-15)
+
+    def test_empty_line_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.conduction(([], []), 1.0)
+
+
 class EarlyMoves(unittest.TestCase):
     def line(self, falls, rises):
         times = grid(400e-9, 0.1e-9)
@@ -321,28 +342,52 @@ class EarlyMoves(unittest.TestCase):
     def test_top_plate_first_passes(self):
         top = self.line([100.5e-9], [104e-9])
         other = self.line([102e-9], [104.5e-9])
-        count, lead = measure.early_moves([100e-9], [top], [top, other], 0.9, 10e-9)
+        count, lead = measure.early_moves([100e-9], [[top]], [other], 0.9, 10e-9)
         self.assertEqual(count, 0)
-        self.assertAlmostEqual(lead, 0.0, delta=0.11e-9)
+        self.assertAlmostEqual(lead, 1.5e-9, delta=0.11e-9)
 
     def test_early_line_is_counted(self):
         top = self.line([101.5e-9], [104e-9])
         other = self.line([100.5e-9], [104.5e-9])
-        for lines in ([top, other], [other, top]):
-            count, lead = measure.early_moves([100e-9], [top], lines, 0.9, 10e-9)
+        count, lead = measure.early_moves([100e-9], [[top]], [other], 0.9, 10e-9)
+        self.assertEqual(count, 1)
+        self.assertAlmostEqual(lead, -1e-9, delta=0.11e-9)
+
+    def test_switch_opens_with_its_last_device(self):
+        nmos = self.line([100.5e-9], [104e-9])
+        pmos = self.line([101.5e-9], [104e-9])
+        other = self.line([101e-9], [104.5e-9])
+        for devices in ([nmos, pmos], [pmos, nmos]):
+            count, lead = measure.early_moves([100e-9], [devices], [other], 0.9, 10e-9)
             self.assertEqual(count, 1)
-            self.assertAlmostEqual(lead, -1e-9, delta=0.11e-9)
+            self.assertAlmostEqual(lead, -0.5e-9, delta=0.11e-9)
+
+    def test_top_plates_open_with_the_last_switch(self):
+        first = self.line([100.5e-9], [104e-9])
+        second = self.line([101.5e-9], [104e-9])
+        other = self.line([101e-9], [104.5e-9])
+        for switches in ([[first], [second]], [[second], [first]]):
+            count, lead = measure.early_moves([100e-9], switches, [other], 0.9, 10e-9)
+            self.assertEqual(count, 1)
+            self.assertAlmostEqual(lead, -0.5e-9, delta=0.11e-9)
+
+    def test_top_plate_device_closing_early_is_counted(self):
+        top = self.line([101.5e-9], [104e-9])
+        closing = self.line([0.0], [100.8e-9])
+        other = self.line([102e-9], [104.5e-9])
+        count, _ = measure.early_moves([100e-9], [[top], [closing]], [other], 0.9, 10e-9)
+        self.assertEqual(count, 1)
 
     def test_move_outside_the_gap_is_counted(self):
         top = self.line([100.5e-9], [104e-9])
         other = self.line([150e-9], [300e-9])
-        count, _ = measure.early_moves([100e-9], [top], [top, other], 0.9, 10e-9)
+        count, _ = measure.early_moves([100e-9], [[top]], [other], 0.9, 10e-9)
         self.assertEqual(count, 2)
 
     def test_no_top_plate_fails(self):
         top = self.line([], [])
         with self.assertRaises(MeasureError):
-            measure.early_moves([100e-9], [top], [top], 0.9, 10e-9)
+            measure.early_moves([100e-9], [[top]], [top], 0.9, 10e-9)
 
 
 class SmallestGap(unittest.TestCase):
@@ -376,39 +421,72 @@ class ShortClearance(unittest.TestCase):
         times, values = EarlyMoves.line(self, rises, falls)
         return times, [1.8 - value for value in values]
 
+    def check(self, short, lines, edges=(100e-9,)):
+        return measure.short_clearance(list(edges), short, lines, 0.9, 10e-9)
+
     def test_known_clearance(self):
         top_sum = self.line([101e-9], [106e-9])
-        short = self.pulse([102e-9], [104e-9])
-        overlaps, clearance, _ = measure.short_clearance([100e-9], short, [top_sum], 0.9, 10e-9)
-        self.assertEqual(overlaps, 0)
+        overlaps, clearance, pulses, width = self.check([self.pulse([102e-9], [104e-9])], [top_sum])
+        self.assertEqual((overlaps, pulses), (0, 1))
         self.assertAlmostEqual(clearance, 1e-9, delta=0.11e-9)
+        self.assertAlmostEqual(width, 2e-9, delta=0.11e-9)
 
     def test_smaller_side_in_both_orders(self):
         top_sum = self.line([101e-9], [106e-9])
         for rise, fall in ((102e-9, 104e-9), (103e-9, 105e-9)):
-            short = self.pulse([rise], [fall])
-            overlaps, clearance, _ = measure.short_clearance([100e-9], short, [top_sum], 0.9, 10e-9)
+            overlaps, clearance, _, _ = self.check([self.pulse([rise], [fall])], [top_sum])
             self.assertEqual(overlaps, 0)
             self.assertAlmostEqual(clearance, 1e-9, delta=0.11e-9)
+
+    def test_pulse_spans_both_devices(self):
+        top_sum = self.line([101e-9], [106e-9])
+        nmos = self.pulse([102e-9], [104e-9])
+        pmos = self.pulse([102.5e-9], [104.6e-9])
+        for devices in ([nmos, pmos], [pmos, nmos]):
+            overlaps, clearance, _, width = self.check(devices, [top_sum])
+            self.assertEqual(overlaps, 0)
+            self.assertAlmostEqual(clearance, 1e-9, delta=0.11e-9)
+            self.assertAlmostEqual(width, 2.6e-9, delta=0.11e-9)
+
+    def test_late_device_overlaps(self):
+        top_sum = self.line([101e-9], [106e-9])
+        nmos = self.pulse([102e-9], [104e-9])
+        pmos = self.pulse([102e-9], [106.5e-9])
+        overlaps, clearance, _, _ = self.check([nmos, pmos], [top_sum])
+        self.assertEqual(overlaps, 1)
+        self.assertAlmostEqual(clearance, -0.5e-9, delta=0.11e-9)
+
+    def test_shortest_pulse_in_both_orders(self):
+        top_sum = self.line([101e-9, 301e-9], [108e-9, 308e-9])
+        short = self.pulse([102e-9, 302e-9], [106e-9, 303.5e-9])
+        for edges in ((100e-9, 300e-9), (300e-9, 100e-9)):
+            _, _, pulses, width = self.check([short], [top_sum], edges)
+            self.assertEqual(pulses, 2)
+            self.assertAlmostEqual(width, 1.5e-9, delta=0.11e-9)
 
     def test_late_opening_and_early_closing_overlap(self):
         short = self.pulse([102e-9], [104e-9])
         for fall, rise, expected in ((103e-9, 106e-9, -1e-9), (101e-9, 103.5e-9, -0.5e-9)):
             top_sum = self.line([fall], [rise])
-            overlaps, clearance, _ = measure.short_clearance([100e-9], short, [top_sum], 0.9, 10e-9)
+            overlaps, clearance, _, _ = self.check([short], [top_sum])
             self.assertEqual(overlaps, 1)
             self.assertAlmostEqual(clearance, expected, delta=0.11e-9)
 
     def test_line_held_on_overlaps(self):
-        held = self.line([], [])
-        short = self.pulse([102e-9], [104e-9])
-        overlaps, _, _ = measure.short_clearance([100e-9], short, [held], 0.9, 10e-9)
+        overlaps, _, _, _ = self.check([self.pulse([102e-9], [104e-9])], [self.line([], [])])
         self.assertEqual(overlaps, 1)
+
+    def test_short_held_on_overlaps(self):
+        top_sum = self.line([101e-9, 301e-9], [106e-9, 306e-9])
+        pulsing = self.pulse([302e-9], [304e-9])
+        stuck = self.pulse([0.0], [400e-9])
+        overlaps, _, pulses, _ = self.check([pulsing, stuck], [top_sum], (100e-9, 300e-9))
+        self.assertEqual((overlaps, pulses), (2, 1))
 
     def test_edge_without_pulse_is_skipped(self):
         top_sum = self.line([101e-9, 301e-9], [106e-9, 306e-9])
         short = self.pulse([102e-9], [104e-9])
-        overlaps, clearance, pulses = measure.short_clearance([100e-9, 300e-9], short, [top_sum], 0.9, 10e-9)
+        overlaps, clearance, pulses, _ = self.check([short], [top_sum], (100e-9, 300e-9))
         self.assertEqual((overlaps, pulses), (0, 1))
         self.assertAlmostEqual(clearance, 1e-9, delta=0.11e-9)
 
@@ -416,12 +494,12 @@ class ShortClearance(unittest.TestCase):
         top_sum = self.line([101e-9], [108e-9])
         short = self.pulse([102e-9, 105e-9], [103e-9, 106e-9])
         with self.assertRaises(MeasureError):
-            measure.short_clearance([100e-9], short, [top_sum], 0.9, 10e-9)
+            self.check([short], [top_sum])
 
     def test_missing_pulse_fails(self):
         top_sum = self.line([101e-9], [106e-9])
         with self.assertRaises(MeasureError):
-            measure.short_clearance([100e-9], self.pulse([], []), [top_sum], 0.9, 10e-9)
+            self.check([self.pulse([], [])], [top_sum])
 
 
 if __name__ == "__main__":
