@@ -50,11 +50,11 @@ run_deck thresholds
 set num_threads=1
 run
 let difference = v(sump) - v(sumn)
-meas tran before find difference at=28n
-meas tran after find difference at=40n
 let half = v(sum_short) - v(vdda)/2
-meas tran pulse_on when half=0 rise=1
-meas tran pulse_off when half=0 fall=1
+meas tran pulse_on when half=0 rise=1 from=34n
+meas tran pulse_off when half=0 fall=1 from=34n
+meas tran before find difference at=$&pulse_on
+meas tran after find difference at=$&pulse_off
 echo "short equalised before $&before after $&after on $&pulse_on off $&pulse_off"
 .endc
 .end
