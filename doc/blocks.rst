@@ -51,13 +51,55 @@ summing node before its bottom plates are switched, so that no bottom-plate
 charge reaches the OTA input.
 
 The latches close about a quarter of a nanosecond before the lines close at the
-end of the gap: 4.3 ns after the rising edge at the clk pin at the fast corner,
-4.9 ns at the typical corner and 5.7 ns at the slow corner. At the fast corner a
-control that reaches its latch input 4.0 ns after the edge is still latched,
-and one that arrives at 4.1 ns is not. Every control must therefore reach the
-clock generator's latch input within 3.9 ns of the rising edge at the logic's
-clk pin, at every corner, clock tree and output buffers included. This is the
-budget that the logic's flow constrains each control output to.
+end of the gap. Every control must reach the clock generator's latch input
+within 3.9 ns of the rising edge at the logic's clk pin, at every corner, clock
+tree and output buffers included. This is the budget that the logic's flow
+constrains each control output to.
+
+The gap is timed by a chain of four ramps, each limited by a long NMOS with its
+gate on vdda, so it is shortest at ff, −40 °C and 1.89 V and longest at ss,
+85 °C and 1.71 V. One budget holds for every process, and the gap is made long
+enough for it at the fastest point of the ranges: the third ramp (delay3) is
+8 µm long, where 3 µm closed the latches 3.33 ns after the clk pin at ff,
+−40 °C, 1.89 V and left 175 stale lines at the budget. A budget per process
+was not chosen, because the flow would then need a tighter constraint at its
+ff corners, while the longer gap costs only settling time, which the settling
+bench still shows well inside its limit at slow (52.3 ns against 70 ns). The
+whole converter at ff, −40 °C, 1.89 V, with its logic at the budget, calibrates
+to 0.667 LSB (``signoff sim`` of bench ``converter`` at the crossing corner
+fast_cold), where the 3 µm delay3 gave 468 LSB.
+
+The timing bench gives these figures with the controls at the budget, from
+``signoff sim`` of bench ``timing`` at each corner (the crossing corners
+fast_cold and slow_hot for the first and last rows):
+
+=============================  ==============  ======  ==================  ==============  ==============
+Corner                         latch_close_ns  gap_ns  control_arrival_ns  short_width_ns  short_left_pct
+=============================  ==============  ======  ==================  ==============  ==============
+ff, −40 °C, 1.89 V             4.82            3.37    3.92                2.39            1.2e-6
+fast (ff, 85 °C, 1.89 V)       6.34            4.52    3.90                3.26            1.9e-4
+tt                             7.29            5.31    3.90                3.70            TT_LEFT
+slow (ss, −40 °C, 1.71 V)      8.45            6.14    3.90                4.20            0.196
+ss, 85 °C, 1.71 V              10.64           7.79    3.90                5.40            2.1e-4
+=============================  ==============  ======  ==================  ==============  ==============
+
+With the 3 µm delay3 the latches closed 3.33, 4.3, 4.9 and 5.7 ns after the
+clk pin at the first four. Every run counted no early move, no stale line and
+no overlap of the short. The longer gap moved the settling bench's worst
+settling at slow from 49.6 ns in the whole sign-off run of commit 996ac5c to
+52.3 ns (``signoff sim`` of bench ``settling``), and its hold gain is 0.99974,
+0.99922 and 0.99995 at tt, slow and fast.
+
+``latch_close_ns`` is read at half the supply, ``control_arrival_ns`` is the
+latest control at its latch input, and ``gap_ns`` is the shortest time from the
+last switch device turning off to the first turning on. The bench reads both
+lines of every pair where the device that each drives starts to conduct: an
+NMOS line at the gate voltage where its device, with its source at the lowest
+level that the switch passes, carries 100 nA per square with 50 mV across it,
+and a PMOS line at the same current with its source at the highest level. A DC
+deck at the bench's corner finds these thresholds for the devices in
+``circuits/sampling_switches.sp``. At tt they lie between 1.19 and 1.57 V for
+the NMOS lines and between 0.30 and 0.76 V for the PMOS lines.
 
 Logic timing and routing
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -179,6 +221,19 @@ input gate, which the arriving bank would otherwise take into its residue. It
 stays off in the gap after a hold, because the holding bank amplifies next and
 takes its own charge back. The timing bench checks the short against both
 top_sum lines at every corner (row ``short_clear``).
+
+The switches bench prints the 4 µm short's resistance between 0.85 and 0.95 V
+(``short_kohm``): 0.82 kΩ at tt and up to 3.78 kΩ at slow, a time constant
+of 0.94 ns on the two summing nodes in series. Its pulse, which the long
+delay3 also sets, lasts 4.2 ns at slow and 2.4 ns at ff, −40 °C,
+1.89 V. A small deck of the timing bench charges the summing nodes 0.1 V apart
+through bank A's top_sum switches, on the OTA's 0.43 pF and 0.02 pF of wiring
+each, lets the clock generator open them and pulse the short, and prints the
+share of the difference left once the short is off (``short_left_pct``, rows
+``short_equalised``, at most 1%): 0.20% at slow. The short's width is kept, so that the offsets that each bank adds to the
+residue (rows ``threshold_shift_a`` and ``threshold_shift_b``) do not move. The
+stage bench drives the short with its own 2.3 ns pulse, in which it settles
+fully at tt.
 
 Configurations
 --------------

@@ -229,6 +229,46 @@ Comparator and clock generator
      - A four-stage ramp chain, with a slow ramp on the rising edge, a fast
        falling edge and one gate per phase: 166 points a cycle and 232
        instead of 252 MOSFETs.
+   * - At ff, −40 °C and 1.89 V the latches closed 3.33 ns after the clk
+       pin, so controls at the 3.9 ns budget left 175 stale lines, and the
+       whole converter with its logic at the budget calibrated to an error of
+       468 LSB.
+     - Each ramp of the delay chain is limited by a long NMOS with its gate on
+       vdda, which is fastest cold and at the top of the supply, and no
+       signed-off corner pairs ff with −40 °C.
+     - delay3 lengthened from 3 to 8 µm: the latches close 4.82 ns after
+       the clk pin there. Rows of the timing bench hold that point.
+   * - The summing-node short left 11 to 20% of the summing nodes' difference
+       at the end of its pulse at slow and at ff, −40 °C, 1.89 V.
+     - Its pulse, from delay2 to delay3, lasted 1.43 ns at slow, about two of
+       the 4 µm short's time constants on the summing nodes there, and
+       0.82 ns at ff, −40 °C.
+     - The 8 µm delay3 lengthens the pulse to 4.2 ns at slow, which
+       leaves 0.20% (row ``short_equalised``). A 7 µm delay3 left 1.08% in a
+       first form of that deck.
+   * - The timing bench read only the NAME line of each pair, and at vddd/2,
+       so a late PMOS line, or a device that conducts well before mid-rail,
+       could move out of order unseen.
+     - The bench took the gate lines for logic signals.
+     - Both lines of every pair are read where the device they drive starts
+       to conduct, at thresholds that a DC deck finds at the bench's corner.
+   * - A copy of the clock generator in the switches testbench, to pulse the
+       summing-node short, took that deck from 8 to 79 s of CPU time, with
+       the copy's supply at 0 V as well.
+     - Every point of the deck's eight DC sweeps solved the clock generator's
+       254 MOSFETs too.
+     - The short's pulse runs in a small deck of the timing bench, which
+       already needs the clock generator: 6 s.
+   * - The timing deck took 3.3 to 3.8 minutes of CPU time at each corner.
+       With reltol 3e-4 and steps of up to 20 ns, as in the converter run, it
+       took 2.3 minutes, but the latches read 0.22 ns earlier at tt (0.05 ns
+       with reltol 3e-4 and 5 ns steps).
+     - More than half of its 300 time points a cycle fall within 6 ns of the
+       rising edge, where the ramps and the phases follow one another, and
+       the looser step control strides across the ramps' thresholds.
+     - The deck keeps reltol 1e-4 and 5 ns steps and checks edges 4 to 23
+       instead of 4 to 29: 2.2 to 3.0 minutes at the corners on a shared
+       machine. The 1 minute aimed at is not reached.
 
 Logic
 -----
