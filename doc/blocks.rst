@@ -78,7 +78,7 @@ Corner                         latch_close_ns  gap_ns  control_arrival_ns  short
 =============================  ==============  ======  ==================  ==============  ==============
 ff, −40 °C, 1.89 V             4.82            3.37    3.92                2.39            1.2e-6
 fast (ff, 85 °C, 1.89 V)       6.34            4.52    3.90                3.26            1.9e-4
-tt                             7.29            5.31    3.90                3.70            TT_LEFT
+tt                             7.29            5.31    3.90                3.70            1.3e-4
 slow (ss, −40 °C, 1.71 V)      8.45            6.14    3.90                4.20            0.196
 ss, 85 °C, 1.71 V              10.64           7.79    3.90                5.40            2.1e-4
 =============================  ==============  ======  ==================  ==============  ==============
