@@ -10,18 +10,21 @@ neeradix wake-up from power-down
 .include ../circuits/sampling_switches.sp
 .include ../circuits/comparator.sp
 .include ../circuits/bias_mirror.sp
+.include ../circuits/clock_generator.sp
 .include wake_pattern.spice
 
 * CMFB capacitor start: 0 V, vdda, or top plates at vdda and bottoms at 0 V.
-* The nodes carry the names of the drawn stage's extraction.
+* The nodes carry the schematic's hierarchical names, which signoff maps onto
+* the drawn stage's flattened extraction.
 .param start=0
 .param top_start={start > 0 ? vdd : 0}
 .param bottom_start={start == 1 ? vdd : 0}
-.ic v(xstage.xota_top_p)={top_start} v(xstage.xota_top_n)={top_start}
-+ v(xstage.xota_bottom_p)={bottom_start} v(xstage.xota_bottom_n)={bottom_start} v(xstage.xota_cmfb)={bottom_start}
+.ic v(xstage.xota.top_p)={top_start} v(xstage.xota.top_n)={top_start}
++ v(xstage.xota.bottom_p)={bottom_start} v(xstage.xota.bottom_n)={bottom_start} v(xstage.xota.cmfb)={bottom_start}
 
 * Supplies and references through 50 ohm
 vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
 vvss vss 0 0
 vsrc_vrefp vrefp_source 0 1.21
 rsrc_vrefp vrefp_source vrefp 50
@@ -29,6 +32,10 @@ vsrc_vrefn vrefn_source 0 0.59
 rsrc_vrefn vrefn_source vrefn 50
 vsrc_vcm vcm_source 0 0.9
 rsrc_vcm vcm_source vcm 50
+
+* Clock through 50 ohm, rising through half of vddd at each pattern edge
+vsrc_clk clk_source 0 pulse(0 {vddd} 19.5n 1n 1n {1/12e6-1n} {1/6e6})
+rsrc_clk clk_source clk 50
 
 * Bias current from a PMOS mirror on a bench supply
 vbench bench_supply 0 {vdd}
@@ -45,6 +52,51 @@ xswitches vinp vinn vcm vrefp vrefn sump sumn outp outn top_a_p top_a_n top_b_p 
 + b_top_vcm b_top_vcm_b b_top_sum b_top_sum_b b_input b_input_b b_cs_out b_cs_out_b b_cf_out b_cf_out_b b_dac_pos b_dac_pos_b b_dac_neg b_dac_neg_b
 + ota_reset ota_reset_b select_vin select_vin_b select_vcm select_vcm_b sum_short sum_short_b vdda vss sampling_switches
 xcomparator outp outn strobe decision decision_b vdda vss comparator
+xclock clk ctl_a_top_vcm ctl_a_top_sum ctl_a_input ctl_a_cs_out ctl_a_cf_out ctl_a_dac_pos ctl_a_dac_neg
++ ctl_b_top_vcm ctl_b_top_sum ctl_b_input ctl_b_cs_out ctl_b_cf_out ctl_b_dac_pos ctl_b_dac_neg ctl_ota_reset ctl_select_vin ctl_select_vcm
++ pd_request cmfb_request
++ a_top_vcm a_top_vcm_b a_top_sum a_top_sum_b a_input a_input_b a_cs_out a_cs_out_b a_cf_out a_cf_out_b a_dac_pos a_dac_pos_b a_dac_neg a_dac_neg_b
++ b_top_vcm b_top_vcm_b b_top_sum b_top_sum_b b_input b_input_b b_cs_out b_cs_out_b b_cf_out b_cf_out_b b_dac_pos b_dac_pos_b b_dac_neg b_dac_neg_b
++ ota_reset ota_reset_b select_vin select_vin_b select_vcm select_vcm_b sum_short sum_short_b
++ strobe cm1 cm1_b cm2 cm2_b pd pd_b cmfb_reset cmfb_reset_b vdda vss clock_generator
+
+* Gate-line wire loads, as in the macro
+cw_a_top_vcm a_top_vcm vss 10f
+cw_a_top_vcm_b a_top_vcm_b vss 10f
+cw_a_top_sum a_top_sum vss 10f
+cw_a_top_sum_b a_top_sum_b vss 10f
+cw_a_input a_input vss 10f
+cw_a_input_b a_input_b vss 10f
+cw_a_cs_out a_cs_out vss 10f
+cw_a_cs_out_b a_cs_out_b vss 10f
+cw_a_cf_out a_cf_out vss 10f
+cw_a_cf_out_b a_cf_out_b vss 10f
+cw_a_dac_pos a_dac_pos vss 10f
+cw_a_dac_pos_b a_dac_pos_b vss 10f
+cw_a_dac_neg a_dac_neg vss 10f
+cw_a_dac_neg_b a_dac_neg_b vss 10f
+cw_b_top_vcm b_top_vcm vss 10f
+cw_b_top_vcm_b b_top_vcm_b vss 10f
+cw_b_top_sum b_top_sum vss 10f
+cw_b_top_sum_b b_top_sum_b vss 10f
+cw_b_input b_input vss 10f
+cw_b_input_b b_input_b vss 10f
+cw_b_cs_out b_cs_out vss 10f
+cw_b_cs_out_b b_cs_out_b vss 10f
+cw_b_cf_out b_cf_out vss 10f
+cw_b_cf_out_b b_cf_out_b vss 10f
+cw_b_dac_pos b_dac_pos vss 10f
+cw_b_dac_pos_b b_dac_pos_b vss 10f
+cw_b_dac_neg b_dac_neg vss 10f
+cw_b_dac_neg_b b_dac_neg_b vss 10f
+cw_ota_reset ota_reset vss 10f
+cw_ota_reset_b ota_reset_b vss 10f
+cw_select_vin select_vin vss 10f
+cw_select_vin_b select_vin_b vss 10f
+cw_select_vcm select_vcm vss 10f
+cw_select_vcm_b select_vcm_b vss 10f
+cw_sum_short sum_short vss 10f
+cw_sum_short_b sum_short_b vss 10f
 
 .control
 set num_threads=1

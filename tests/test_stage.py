@@ -112,31 +112,50 @@ class Stimulus(unittest.TestCase):
         self.assertEqual(sequence[first:first + length], sequence[first + length:first + 2 * length])
         self.assertFalse(sequence[first].reset)
 
-    def test_phase_order_at_each_edge(self):
-        # A line that stays on still opens in the gap, and the top plate opens first.
+    def test_controls_move_after_each_edge(self):
+        # Every control moves once, CONTROL_DELAY after the edge of the cycle
+        # whose configuration it then holds.
+        print("checking the control edges against the cycles")
         sequence = pattern.cycles()
-        for cycle in range(1, len(sequence)):
-            edge = pattern.edge(cycle)
-            falls = {}
-            for name, delay in pattern.CONTROLS:
-                points = pattern.line_points(name, delay, sequence)
-                falls[name] = [time for (time, level), (_, before) in zip(points[1:], points) if before and not level
-                               and edge < time < edge + pattern.CLOSE]
-            opened = [name for name in falls if falls[name]]
-            for name in opened:
-                if name.endswith("top_vcm"):
-                    continue
-                self.assertGreater(min(falls[name]), max(max(falls[top]) for top in ("a_top_vcm", "b_top_vcm") if falls[top]))
+        for name in pattern.CONTROLS:
+            points = pattern.level_points(sequence, lambda cycle: name in cycle.controls)
+            self.assertEqual(points[0], (0.0, int(name in sequence[0].controls)))
+            for (start, before), (end, after) in zip(points[1::2], points[2::2]):
+                cycle = round((start - pattern.CONTROL_DELAY - pattern.FIRST_EDGE) / pattern.PERIOD)
+                self.assertAlmostEqual(start, pattern.edge(cycle) + pattern.CONTROL_DELAY, delta=1e-15)
+                self.assertAlmostEqual(end - start, pattern.CONTROL_RAMP, delta=1e-15)
+                self.assertEqual(before, int(name in sequence[cycle - 1].controls), msg=f"{name} cycle {cycle}")
+                self.assertEqual(after, int(name in sequence[cycle].controls), msg=f"{name} cycle {cycle}")
+                self.assertNotEqual(before, after)
 
-    def test_stay_on_line_opens_in_the_gap(self):
+    def test_a_line_that_stays_on_does_not_move(self):
+        # b_top_vcm is on in the sample and the hold, so its control holds
+        # still and the clock generator alone opens it in the gap.
         sequence = pattern.cycles()
         first, hold = pattern.IDLE_CYCLES, pattern.IDLE_CYCLES + 1
         self.assertIn("b_top_vcm", sequence[first].controls)
         self.assertIn("b_top_vcm", sequence[hold].controls)
-        points = pattern.line_points("b_top_vcm", pattern.EARLY, sequence)
-        edge = pattern.edge(hold)
-        levels = [level for time, level in points if edge < time < edge + pattern.CLOSE]
-        self.assertIn(0, levels)
+        points = pattern.level_points(sequence, lambda cycle: "b_top_vcm" in cycle.controls)
+        self.assertFalse([time for time, _ in points if pattern.edge(first) < time < pattern.edge(hold + 1)])
+
+    def test_requests_follow_reset_and_power_down(self):
+        sequence = pattern.wake_cycles()
+        release = pattern.edge(pattern.POWER_DOWN_CYCLES) + pattern.CONTROL_DELAY
+        points = pattern.level_points(sequence, lambda cycle: cycle.power_down)
+        self.assertEqual(points, [(0.0, 1), (release, 1), (release + pattern.CONTROL_RAMP, 0)])
+        points = pattern.level_points(sequence, lambda cycle: cycle.reset)
+        end = pattern.edge(pattern.POWER_DOWN_CYCLES + 2) + pattern.CONTROL_DELAY
+        self.assertEqual(points, [(0.0, 1), (end, 1), (end + pattern.CONTROL_RAMP, 0)])
+
+    def test_every_control_of_the_clock_generator_is_driven(self):
+        with tempfile.TemporaryDirectory() as scratch:
+            path = os.path.join(scratch, "stimulus.spice")
+            pattern.write(path, pattern.cycles(), 1e-9)
+            with open(path) as handle:
+                text = handle.read()
+        for name in [f"ctl_{control}" for control in pattern.CONTROLS] + ["pd_request", "cmfb_request"]:
+            self.assertIn(f" logic_{name} {name} {pattern.CONTROL_DRIVE}\n", text, msg=name)
+        self.assertNotIn("vline_", text)
 
 
 if __name__ == "__main__":
