@@ -23,17 +23,21 @@ xp_diode vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=120 nf=4 ad=17.4 as=26.
 xnc_sink nc_gate vbn vss vss sky130_fd_pr__nfet_01v8 l=1 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xnc_diode nc_gate nc_gate vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xnc_source vbnc nc_gate vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=30 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* top device is two cascode fingers at their current, bottom device in triode
-* sets the sink vds near 0.3 V
+* Top device is two cascode fingers at their current. The bottom device in
+* triode sets the sink Vds, 0.27 V at tt and 0.31 V at ss and 85 C. A lower
+* Vds gives the cascode no gain that the sink's own output resistance does not
+* take back.
 xnc_top vbnc vbnc nc_mid vss sky130_fd_pr__nfet_01v8 l=1 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xnc_bottom nc_mid vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=1.2 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xnc_bottom nc_mid vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1.2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * PMOS cascode bias
-* 10 uA, top device is one cascode finger at its current, bottom device in
-* triode sets the source vsd near 0.24 V
+* 10 uA. The top device is one cascode finger at its current. The bottom
+* device in triode sets the source Vsd, 0.24 V at tt and 0.27 V at ss and
+* 85 C, where the OTA's gain at the swing ends peaks: a smaller Vsd costs
+* more in the source's output resistance than it gives the cascode.
 xpc_sink vbpc vbn vss vss sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc_top vbpc vbpc pc_mid vdda sky130_fd_pr__pfet_01v8 l=0.5 w=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpc_bottom pc_mid vbpc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc_top vbpc vbpc pc_mid vdda sky130_fd_pr__pfet_01v8 l=0.5 w=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpc_bottom pc_mid vbpc vdda vdda sky130_fd_pr__pfet_01v8 w=2.2 l=0.8 ad=0.638 as=0.638 pd=4.98 ps=4.98
 
 * Power-down clamps
 * every line to its rail, small because they carry no current

@@ -17,9 +17,11 @@ xsrc_p fold_p vbp vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=300 nf=10 ad=43.5 as=5
 xsrc_n fold_n vbp vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=300 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.5
 
 * PMOS cascodes
-* short L keeps the folding-node pole high, 10 uA a finger as in the bias device
-xpcas_p outp vbpc fold_p vdda sky130_fd_pr__pfet_01v8 l=0.5 w=144 nf=9 ad=23.2 as=23.2 pd=162.9 ps=162.9
-xpcas_n outn vbpc fold_n vdda sky130_fd_pr__pfet_01v8 l=0.5 w=144 nf=9 ad=23.2 as=23.2 pd=162.9 ps=162.9
+* Short L keeps the folding-node pole high, 10 uA a finger as in the bias
+* device. The 24 um fingers keep Vdsat near 0.11 V, so that at 1.23 V out on
+* 1.71 V the cascode still has gain at ss and 85 C.
+xpcas_p outp vbpc fold_p vdda sky130_fd_pr__pfet_01v8 l=0.5 w=216 nf=9 ad=34.8 as=34.8 pd=242.9 ps=242.9
+xpcas_n outn vbpc fold_n vdda sky130_fd_pr__pfet_01v8 l=0.5 w=216 nf=9 ad=34.8 as=34.8 pd=242.9 ps=242.9
 
 * NMOS cascodes
 * wide for the 0.57 V output, 10 uA a finger as in the bias device

@@ -389,7 +389,7 @@ class Core:
         # folding nodes
         strips = cascode("fold_p", "outp", 9)
         gates = ["poly"] + ["vbpc"] * 9 + ["poly"]
-        spec = dict(width=16000, length=500, gates=gates, kind="p", bars={"vbpc": "bottom"},
+        spec = dict(width=24000, length=500, gates=gates, kind="p", bars={"vbpc": "bottom"},
                     dummy_side="top")
         extent = row_extent(strips=strips, buses={"fold_p": ("top", 0), "outp": ("bottom", 0)}, **spec)
         y = self.sources.buses["fold_n"].bottom - 1500 - extent.top
