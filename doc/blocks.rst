@@ -257,6 +257,33 @@ The bias mirror's lines go to the OTA: vbn (tail, current sinks and CMFB
 reference), vbnc (NMOS cascodes), vbp (PMOS sources) and vbpc (PMOS
 cascodes). In power-down vbn and vbnc sit at vss, vbp and vbpc at vdda.
 
+OTA bias
+--------
+
+The folded-cascode OTA runs 120 µA in its tail and 150 µA in each PMOS
+source, which leaves 90 µA in each cascode branch. The bias mirror sets the
+voltages across the current sinks and sources with a triode device under each
+cascode bias device, and these were chosen where the OTA's gain at the ends of
+the swing (±0.33 V per side) peaks at ss, 85 °C, 1.71 V. A smaller voltage
+gives the cascodes more headroom, but the sinks and sources then lose more
+output resistance than the cascodes gain. The PMOS cascodes have 24 µm
+fingers, which keep their Vdsat near 0.11 V at the 1.23 V end of the swing.
+
+=======================  ==========  ==================
+Operating point          tt          ss, 85 °C, 1.71 V
+=======================  ==========  ==================
+Sink Vds                 0.27 V      0.31 V
+Source Vsd               0.24 V      0.27 V
+=======================  ==========  ==================
+
+These are from the loop bench's operating point on the schematic. With the
+drawn stage the loop bench (``signoff sim`` of
+``crossings/neeradix-crossings.toml``, bench ``loop``, every corner of that
+file) gave a gain of at least 66.5 dB at the swing ends (ss, 85 °C, 1.71 V;
+67.1 dB at ff, 85 °C, 1.71 V and 69.9 dB at tt), a differential phase margin
+of at least 80.5° (ff, −40 °C, 1.89 V) and a common-mode phase margin of at
+least 83.6° (ss, −40 °C, 1.89 V).
+
 Logic
 -----
 
@@ -329,5 +356,10 @@ Short clearance to top_sum                     0.42 ns                 fast_pass
 Comparator offset, no mismatch                 0.41 µV                 slow
 =================================  ==========  ======================  =========
 
-The stage bench's settling is read at a 0.5 ns step, which reads about 1.5 ns
-low against the settling bench's 0.2 ns.
+That run drove the stage bench's gate lines from ideal ramps. The stage and
+wake-up benches now drive the clock generator's control inputs instead, from
+plain sources that move 1 ns after each clk edge with 0.5 ns edges through
+6.8 kΩ, so that the gate lines, the summing-node short, the strobe and the CMFB
+phases have the clock generator's own edges and widths at each corner. The
+stage bench reads settling at a 1 ns output step, which moved each settling
+time by less than 0.1 ns against a 0.5 ns step at tt.

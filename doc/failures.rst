@@ -89,6 +89,18 @@ OTA and bias mirror
        gate kept it into the next cycle.
      - A middle phase in the clock generator opens top_sum after the sampling
        top plates and before any bottom-plate switch.
+   * - The OTA gain at the swing ends fell to 65.6 dB at ss, 85 °C, 1.71 V
+       with the drawn stage, against the 66 dB of row ``ota_gain``.
+     - At the 1.23 V end the PMOS cascode had 0.22 V across it on 0.12 V of
+       Vdsat, and its own gain fell from 128 to 42. Lowering the sink Vds to
+       0.26 V and the source Vsd to 0.22 V, to give both cascodes more room,
+       lowered the gain on the schematic to 64.2 dB, because the sinks and
+       sources lost more output resistance than the cascodes gained. The
+       bias alone peaked at 65.9 dB on the schematic.
+     - PMOS cascode fingers of 24 µm instead of 16 µm, with the cascode bias
+       device widened to match, and the triode devices of the bias set to
+       the gain's peak (sink Vds 0.31 V, source Vsd 0.27 V at ss, 85 °C):
+       66.5 dB there and 67.1 dB at ff, 85 °C, 1.71 V with the drawn stage.
 
 Sampling switches and residue stage
 -----------------------------------
