@@ -192,6 +192,43 @@ Sampling switches and residue stage
        between Vr and full scale. Each bank's own offset is taken where it
        amplifies a residue that it sampled, which needed a fifth cycle for
        bank A.
+   * - The stage bench's mismatch rows drove the switches from ideal gate
+       lines with 0.4 ns ramps and a 2.3 ns summing-node short, where the
+       clock generator's short lasts 1.43 ns at slow and 0.82 ns at ff,
+       −40 °C.
+     - The stimulus generator wrote the gate lines itself.
+     - The stage and wake-up benches instantiate the clock generator and
+       drive its controls from plain sources with 0.5 ns edges through
+       6.8 kΩ, 1 ns after each clk edge.
+   * - With the clock generator in it, a stage bench sample took 173 CPU
+       seconds at tt against 51 s with ideal lines, where 30 s was the aim.
+     - The clock generator's 460 transistors are 60% of the deck's. The
+       Newton iterations stayed near 29,000 a run, and each cost three times
+       as much.
+     - Not fixed. A 1 ns output step instead of 0.5 ns gives 128 s (117 s a
+       sample in the 30-sample run at tt) and moves each settling time by
+       less than 0.1 ns. A 2 ns step gave 106 s but read settling 0.3 ns
+       short, so it was not taken.
+   * - With the clock generator's gate lines, the offsets that banks A and
+       B add to the residue read 19.1 and 19.0 mV at 3σ over 30 samples at
+       tt (the mean included), against the 15.5 mV rows, which had read
+       15.2 and 15.4 mV on other draws.
+     - Each millivolt of OTA input offset moves both bank offsets by
+       4.1 mV, the whole summing node's capacitance (Cs, Cf and about
+       0.6 pF of OTA gate and wiring) over Cf, because the short clears the
+       offset's charge in every gap. A 1 mV shift at one sink's gate moves
+       them by 4.0 mV and at one source's gate by 6.9 mV. With the kit's
+       threshold mismatch the input pair, the sinks and the sources each
+       give about 3.2 mV of σ, 16.9 mV at 3σ together, so the rows were met
+       before only on a lucky draw.
+     - Not fixed. A smaller or larger input pair gives no less, because
+       its gate capacitance enters the 4.1. Halving the sinks' and sources'
+       share needs twice their length at four times the area (1,200 µm² a
+       source), which the OTA's floor plan does not hold, and 8/2 µm sinks
+       carry 40% more than the 4/1 µm unit at vbn, which moves the output
+       common mode. A short that joined each summing node to its own OTA
+       output, and so left the offset on the input gate, would take the
+       4.1 to about 1.9.
 
 Comparator and clock generator
 ------------------------------
