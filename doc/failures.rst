@@ -202,7 +202,7 @@ Sampling switches and residue stage
        6.8 kΩ, 1 ns after each clk edge.
    * - With the clock generator in it, a stage bench sample took 173 CPU
        seconds at tt against 51 s with ideal lines, where 30 s was the aim.
-     - The clock generator's 460 transistors are 60% of the deck's. The
+     - The clock generator's 414 transistors are 63% of the deck's. The
        Newton iterations stayed near 29,000 a run, and each cost three times
        as much.
      - Not fixed. A 1 ns output step instead of 0.5 ns gives 128 s (117 s a
