@@ -229,10 +229,10 @@ Sampling switches and residue stage
        common mode. A short that joined each summing node to its own OTA
        output, and so left the offset on the input gate, would by the same
        charge count take the 4.1 to about 1.9. A trial deck that moved the
-       present short onto the outputs broke bank B's radix (1.26), because
-       the short starts with the main phase, while the sampling bank's bottom
-       plates are still leaving the outputs, so such a short needs a later
-       start.
+       present short onto the outputs broke bank B's radix (1.26), most
+       likely because the short starts with the main phase, while the
+       sampling bank's bottom plates are still leaving the outputs, so such
+       a short needs a later start.
 
 Comparator and clock generator
 ------------------------------
