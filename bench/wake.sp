@@ -98,6 +98,9 @@ cw_select_vcm_b select_vcm_b vss 10f
 cw_sum_short sum_short vss 10f
 cw_sum_short_b sum_short_b vss 10f
 
+* KLU solves the extracted stage's matrix faster than the default solver.
+.option klu
+
 .control
 set num_threads=1
 save v(outp) v(outn)
