@@ -362,4 +362,6 @@ plain sources that move 1 ns after each clk edge with 0.5 ns edges through
 6.8 kΩ, so that the gate lines, the summing-node short, the strobe and the CMFB
 phases have the clock generator's own edges and widths at each corner. The
 stage bench reads settling at a 1 ns output step, which moved each settling
-time by less than 0.1 ns against a 0.5 ns step at tt.
+time by less than 0.1 ns against a 0.5 ns step at tt. At slow, with the drawn
+stage, it read 49.6 ns where the settling bench (the whole macro at a 0.2 ns
+step) read 49.7 ns.
