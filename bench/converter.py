@@ -41,9 +41,9 @@ def logic_delay(process):
     return 1e-12
 
 
-# Reset release, then calibration with cal_avg = 0 (222 cycles) and four spare.
+# Reset release, then calibration with cal_avg = 0 (237 cycles) and four spare.
 RESET_CYCLES = 2
-CALIBRATION_CYCLES = 226
+CALIBRATION_CYCLES = 241
 
 
 def rising(cycle):

@@ -2,7 +2,8 @@
 
 module weight_calibration #(
     parameter int WEIGHT_WIDTH = 19,
-    parameter int SUM_WIDTH    = 21
+    parameter int SUM_WIDTH    = 21,
+    parameter int DIGIT        = 9
 ) (
     input  logic                           clk,
     input  logic                           rst_n,
@@ -75,9 +76,9 @@ module weight_calibration #(
     logic                          full;
     logic                          weight_done;
     logic                          offset_done;
+    logic                          scale_write;
     logic signed [TOTAL_WIDTH-1:0] update;
     logic signed [WEIGHT_WIDTH-1:0] measured;
-    logic signed [WEIGHT_WIDTH-1:0] measured_offset;
 
     assign limit       = (6'd1 << {average, 1'b0}) - 6'd1;
     assign full        = repetition == limit;
@@ -95,8 +96,8 @@ module weight_calibration #(
     assign update = phase == WEIGHTS && !forced_minus ? total - TOTAL_WIDTH'(partial)
                                                       : total + TOTAL_WIDTH'(partial);
 
-    assign measured        = saturate(round_shift(update, {average, 1'b1}));
-    assign measured_offset = saturate(round_shift(update, {average, 1'b0}));
+    // A weight is half its total, the offset is not
+    assign measured = saturate(round_shift(update, {average, phase == WEIGHTS}));
 
     // Commit a conversion a cycle after its last decision. One flop samples
     // standby at the final edge, so power-down cannot split the update.
@@ -132,12 +133,12 @@ module weight_calibration #(
             end else if (offset_done) begin
                 repetition <= '0;
                 total      <= '0;
-                offset     <= measured_offset;
+                offset     <= measured;
             end else begin
                 if (phase == OFFSET || forced_minus) repetition <= repetition + 6'd1;
                 total <= update;
             end
-        end else if (scaling && scale_index == 15) begin
+        end else if (scale_write && scale_index == 15) begin
             phase  <= DONE;
             offset <= write_value;
         end
@@ -174,21 +175,52 @@ module weight_calibration #(
         end
     end
 
-    // Scale every weight and the offset by the quotient
-    logic signed [WEIGHT_WIDTH-1:0]  scale_value;
-    logic signed [PRODUCT_WIDTH-1:0] product;
-    logic signed [WEIGHT_WIDTH-1:0]  scaled;
+    // Scale every weight and the offset by the quotient, DIGIT quotient bits
+    // a cycle from the least significant end. The accumulator starts at half
+    // of the final step of 2^16 and drops DIGIT bits after each step but the
+    // last, and the rest of the 16 bits go at the end. Each drop floors
+    // exactly, so the result is the rounded product over 2^16.
+    localparam int DIGITS      = (QUOTIENT_WIDTH + DIGIT - 1) / DIGIT;
+    localparam int FINAL_SHIFT = 16 - DIGIT * (DIGITS - 1);
+    localparam int ACCUMULATOR = WEIGHT_WIDTH + DIGIT + 2;
+
+    if (FINAL_SHIFT < 0) begin : digit_check
+        $error("DIGIT splits the quotient into more than 16 dropped bits");
+    end
+
+    logic signed [WEIGHT_WIDTH-1:0] scale_value;
+    logic [DIGITS*DIGIT-1:0]        padded;
+    logic [DIGIT-1:0]               digit;
+    logic [$clog2(DIGITS+1)-1:0]    digit_index;
+    logic signed [ACCUMULATOR-1:0]  accumulator;
+    logic signed [ACCUMULATOR-1:0]  step_sum;
+    logic                           last_digit;
+    logic signed [WEIGHT_WIDTH-1:0] scaled;
 
     assign scaling     = phase == SCALE && divided;
     assign scale_value = scale_index == 15 ? offset : weight;
-    assign product     = PRODUCT_WIDTH'(scale_value) * $signed({1'b0, quotient});
-    assign scaled      = saturate(WIDE_WIDTH'((product + (PRODUCT_WIDTH'(1) <<< 15)) >>> 16));
+    assign padded      = (DIGITS*DIGIT)'(quotient);
+    assign digit       = padded[digit_index*DIGIT +: DIGIT];
+    assign last_digit  = digit_index == DIGITS - 1;
+    assign step_sum    = accumulator + ACCUMULATOR'(scale_value) * $signed({1'b0, digit});
+    assign scaled      = saturate(WIDE_WIDTH'(step_sum >>> FINAL_SHIFT));
+    assign scale_write = scaling && last_digit;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            digit_index <= '0;
+            accumulator <= ACCUMULATOR'(1 <<< 15);
+        end else if (scaling) begin
+            digit_index <= last_digit ? '0 : digit_index + 1'b1;
+            accumulator <= last_digit ? ACCUMULATOR'(1 <<< 15) : step_sum >>> DIGIT;
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             scale_index <= 4'd1;
             calibrated  <= 1'b0;
-        end else if (scaling) begin
+        end else if (scale_write) begin
             scale_index <= scale_index + 4'd1;
             if (scale_index == 15) calibrated <= 1'b1;
         end
@@ -201,7 +233,7 @@ module weight_calibration #(
         write_value  = measured;
         if (commit && weight_done) begin
             write_enable = 1'b1;
-        end else if (scaling) begin
+        end else if (scale_write) begin
             write_enable = scale_index != 15;
             write_index  = scale_index;
             write_value  = scaled;

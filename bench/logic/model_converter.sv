@@ -7,7 +7,7 @@ module model_converter;
     localparam real PERIOD = 1000.0 / 6.0;
     localparam real VCM    = 0.9;
 
-    // Calibration with a count of 1 reaches its first valid after 222 cycles
+    // Calibration with a count of 1 reaches its first valid after 237 cycles
     localparam int CALIBRATION_LIMIT = 400;
 
     logic clk = 1'b0;

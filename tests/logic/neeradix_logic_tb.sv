@@ -8,7 +8,7 @@ module neeradix_logic_tb;
     localparam real LSB         = 1.2 / 1024.0;
     localparam real TOLERANCE   = 1.5;
     localparam real MEAN_TOLERANCE = 0.25;
-    localparam int  CALIBRATION_LIMIT = 230;
+    localparam int  CALIBRATION_LIMIT = 245;
     localparam int  WAKE_LIMIT        = 17;
 
     localparam int NONE = 0, SAMPLE_INPUT = 1, SAMPLE_OUTPUT = 2, HOLD = 3,
