@@ -96,15 +96,15 @@ vcm gives the offset, and the weights are then normalised to full scale once.
 Each measurement is averaged 4^cal_avg times. Weights 9 to 14 stay nominal.
 The first valid comes after the number of clock edges below, counted from the
 release of reset with pd low, from the model in Icarus with ``CAL_AVG`` swept
-by hand on commit f5e9543 (no committed bench makes this table).
+by hand on commit 03d63a7 (no committed bench makes this table).
 
 =======  =========  =======================
 cal_avg  Edges      Time at 6 MHz
 =======  =========  =======================
-0        234        39 µs
-1        829        138 µs
-2        3217       536 µs
-3        12769      2.13 ms
+0        249        41.5 µs
+1        844        141 µs
+2        3232       539 µs
+3        12784      2.13 ms
 =======  =========  =======================
 
 The transistor runs of the sign-off calibrate with cal_avg = 0, and the
@@ -299,10 +299,10 @@ are silent in transient.
      - drawn stage, loop bench
    * - Calibration time to the first valid, cal_avg = 2
      -
-     - 536
+     - 539
      -
      - µs
-     - model, Icarus, by hand on commit f5e9543
+     - model, Icarus, by hand on commit 03d63a7
    * - Setup slack of the routed logic, 5% derate
      - 0.425
      -

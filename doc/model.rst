@@ -25,7 +25,7 @@ The parameter ``CAL_AVG`` (default 2) sets the calibration average count
 4^CAL_AVG, which the chip takes from its cal_avg pins. The model has no
 rst_n. It applies its own reset 1 ps after time zero and releases it 1 ns
 later, and calibration starts on its own whenever pd is low. At the default
-count the first valid comes 3217 clock edges after power-on (222 cycles with
+count the first valid comes 3232 clock edges after power-on (237 cycles with
 ``CAL_AVG = 0``).
 
 Operation

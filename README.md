@@ -51,7 +51,7 @@ ports, the switch controls and the cycle tables are in `doc/blocks.rst`.
 | valid | out | high for one cycle when code is new |
 
 Calibration starts by itself whenever pd is low and the weights are not
-calibrated. With cal_avg = 0 it takes 222 cycles (37 µs) from reset release
+calibrated. With cal_avg = 0 it takes 237 cycles (39.5 µs) from reset release
 to the first conversion. The first valid after a power-down comes 16 clock
 edges after pd is released.
 
