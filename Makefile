@@ -9,7 +9,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 LOGIC := build/logic/neeradix_cosim.vvp
 PATTERN := build/logic/settling_pattern.vvp
 
-.PHONY: all logic typ corners mc crossings test synth flow signoff layout pex spectrum plots clean
+.PHONY: all logic typ corners mc crossings test synth flow signoff layout extraction pex spectrum plots clean
 
 all: logic
 
@@ -25,7 +25,7 @@ $(PATTERN): bench/patterns/settling_pattern.sv
 	iverilog -g2012 -s $(basename $(notdir $@)) -o $@ $^
 
 # Converter at the typical corner
-typ: logic
+typ: logic extraction
 	signoff sim $(CONFIG) converter --corner tt --samples 0
 
 # Self-checking bench around the real-number model, with the reset test
@@ -34,17 +34,17 @@ model:
 	signoff sim $(CONFIG) logic --corner tt --samples 0
 
 # Converter, comparator and stage at every corner
-corners: logic
+corners: logic extraction
 	signoff sim $(CONFIG) converter --corner tt,slow,fast --samples 0
 	signoff sim $(CONFIG) comparator stage --corner tt,slow,fast --samples 0
 
 # Mismatch samples
-mc: logic
+mc: logic extraction
 	signoff sim $(CONFIG) converter --corner tt --samples 3
 	signoff sim $(CONFIG) comparator stage --corner tt --samples 30
 
 # Shortest bench of each block at the crossing corners, outside CI
-crossings: logic
+crossings: logic extraction
 	signoff sim $(CROSSINGS) switches loop comparator stage wake powerdown timing --corner $(CROSSING_CORNERS) --samples 0 -j $(SIGNOFF_CORES)
 
 # Tests of the project's own code
@@ -68,6 +68,16 @@ PEX_CORNERS ?= tt,slow,fast
 
 layout:
 	$(PYTHON_EXE) layout/residue_stage.py build/layout/residue_stage.gds
+
+# Extraction that the benches simulate, each device's fingers merged back into
+# one device. The stage's own configuration gives Magic's netlist, which the
+# merge checks device by device against the schematic.
+STAGE_SCHEMATIC := circuits/residue_stage.sp circuits/ota.sp circuits/capacitor_array.sp
+
+extraction: layout
+	signoff extract $(STAGE) residue_stage
+	python3 layout/merge_fingers.py build/extracted/residue_stage.spice build/extracted/residue_stage_merged.spice \
+		--schematic $(STAGE_SCHEMATIC)
 
 # Settling of the extracted stage beside its schematic, worst step at each
 # corner. Both runs go ahead before the exit status is taken, so that both
@@ -95,7 +105,7 @@ pex: layout
 SPECTRUM_CORNERS ?= tt,slow,fast
 PLOT_PYTHON ?= /usr/bin/python3
 
-spectrum: logic layout
+spectrum: logic extraction
 	NEERADIX_RECORD=long signoff sim $(CONFIG) spectrum --corner $(SPECTRUM_CORNERS) --samples 0 -j 2 --out build/spectrum
 	python3 bench/spectrum.py report build/spectrum/spec/spectrum doc/spectrum_results.txt "make spectrum"
 
@@ -104,7 +114,7 @@ plots:
 	$(PLOT_PYTHON) doc/plots.py build/spectrum/spec/spectrum build/signoff/neeradix/spec doc
 
 # Whole sign-off
-signoff: logic
+signoff: logic extraction
 	signoff run $(CONFIG) -j $(SIGNOFF_CORES)
 
 clean:
