@@ -24,9 +24,18 @@ export HOLD_SLACK_MARGIN = 0.1
 # placement estimates and had 0.16 ns left after the clock tree at 0.1 ns.
 export SETUP_SLACK_MARGIN = 0.4
 
+# Synthesis
+# The kit's fa and ha cells have crowded li1 pins, which slowed pin access and
+# left most of the first routing pass's met1 shorts, so adders stay in gates.
+export ADDER_MAP_FILE :=
+
 # Floorplan
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.55
+
+# Placement
+# One free site each side of every cell, to give the router access to the pins.
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Output ports
 # Every port gets a buffer of its own, so each control leaves on a kit buffer.

@@ -165,9 +165,12 @@ def merge(extracted, schematic_paths, top):
             device = matches[0]
             name = device["name"]
             drain, _, source, _ = device["nets"]
+        elif len(ends) == 1 and gate in ends and gate == bulk:
+            # Drop dummies with every terminal on one net, which carry nothing
+            continue
         elif len(ends) == 1 and gate in ends:
-            # Dummy fingers with gate, drain and source on one net stay as one
-            # device each, so their junctions still load that net
+            # Keep other dummies as one device each, so that their junctions
+            # still load their net
             dummies += 1
             name = f"xdummy{dummies}"
             drain = source = gate

@@ -24,7 +24,8 @@ xtail tail inp vss vss {NFET} l=2 w=3 ad=1 as=1 pd=1 ps=1
 """
 
 # Magic's netlist: each finger its own transistor, the second one flipped,
-# a dummy finger on the tail and one wire capacitor
+# a dummy finger on the tail, one with every terminal on vss and one wire
+# capacitor
 EXTRACTED = f"""* stage, extracted by Magic
 .subckt stage inp inn outp outn vss
 X0 outn inp xamp_tail vss {NFET} ad=0.5 pd=3 as=0.25 ps=2 w=4 l=1
@@ -33,6 +34,7 @@ X2 outp inn xamp_tail vss {NFET} ad=0.5 pd=3 as=0.5 ps=3 w=4 l=1
 X3 outp inn xamp_tail vss {NFET} ad=0.5 pd=3 as=0.5 ps=3 w=4 l=1
 X4 xamp_tail inp vss vss {NFET} ad=0.4 pd=2 as=0.4 ps=2 w=3 l=2
 X5 xamp_tail xamp_tail xamp_tail vss {NFET} ad=0.3 pd=2 as=0.1 ps=1 w=4 l=1
+X6 vss vss vss vss {NFET} ad=0.3 pd=2 as=0.1 ps=1 w=4 l=1
 Cw0 outp outn 1e-15
 .ends stage
 """
@@ -73,6 +75,10 @@ class Merge(FileTestCase):
         self.assertAlmostEqual(found["xamp_xinp"]["as"], 0.5)
         self.assertAlmostEqual(found["xamp_xinp"]["pd"], 7)
         self.assertAlmostEqual(found["xamp_xinp"]["ps"], 4)
+
+    def test_shorted_dummy_dropped(self):
+        text = self.merge()[0]
+        self.assertNotIn("vss vss vss vss", text)
 
     def test_dummy_keeps_its_junction_once(self):
         found = devices(self.merge()[0])
