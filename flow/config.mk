@@ -24,11 +24,6 @@ export HOLD_SLACK_MARGIN = 0.1
 # placement estimates and had 0.16 ns left after the clock tree at 0.1 ns.
 export SETUP_SLACK_MARGIN = 0.4
 
-# Synthesis
-# The kit's fa and ha cells have crowded li1 pins, which slowed pin access and
-# left most of the first routing pass's met1 shorts, so adders stay in gates.
-export ADDER_MAP_FILE :=
-
 # Floorplan
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.55
@@ -36,6 +31,15 @@ export PLACE_DENSITY = 0.55
 # Placement
 # One free site each side of every cell, to give the router access to the pins.
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Routing
+export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
+
+# Pins
+# Pins go on the top and bottom edges only. On the right edge two met3 pins
+# landed beside a VDD via stack, a spacing violation that no routing pass
+# could repair.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
 # Output ports
 # Every port gets a buffer of its own, so each control leaves on a kit buffer.
