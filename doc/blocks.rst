@@ -127,30 +127,37 @@ A single 6.8 kΩ at every process made the converter at fast mis-measure
 W(5) to W(8) with its logic at the budget (Design failures, section Routed
 logic).
 
-The figures below come from the flow bench in the whole sign-off run of
-commit 996ac5c (``.ci/run`` on a clean clone). The smallest output drive
-margin is 0.14 ns/pF, at ff_n40C_1v76.
+Three settings keep detailed routing short. The global router keeps only
+20% of met1's capacity (``flow/fastroute.tcl``), so that signals run on met2
+to met5 and met1 is left to the cells' pins and rails. Every cell is padded by
+one site each side in detailed placement. The pins sit on the top and bottom
+edges only, because a met3 pin on a side edge can land beside a VDD via stack
+where no routing pass repairs the spacing. The logic synthesises to 4,009
+cells on 35,812 µm² (Yosys in the flow, before placement).
+
+The figures below come from ``signoff sim signoff/neeradix.toml flow --corner
+tt`` on commit 8c7f0e4. The smallest output drive margin is 0.14 ns/pF, at
+ff_n40C_1v76.
 
 =================================  ============  ==============================
 Figure                             Result        Where
 =================================  ============  ==============================
-setup_slack_ns                     0.425 ns      control[4] at ss_n40C_1v60
-hold_slack_ns                      0.217 ns      power.chain[2] at ff_n40C_1v95
+setup_slack_ns                     0.437 ns      control[7] at ss_n40C_1v60
+hold_slack_ns                      0.218 ns      power.chain[1] at ff_n40C_1v95
 route_violations                   0             router 0, antenna nets 0
 Weakest output driver              buf_4         4.24 ns/pF at ss_n40C_1v60
-Die                                326 × 326 µm  40% core utilization
-CPU time of one flow run           39.1 min      NUM_CORES = 2 (52.1 in the
-                                                 run of c087b02)
+Die                                301 × 301 µm  40% core utilization
+CPU time of one flow run           25.3 min      NUM_CORES = 2
 =================================  ============  ==============================
 
-A trial at 30% core utilization (placement density 0.45) routed clean too and
-took 43.7 CPU minutes, of which detailed routing was 30. The 40% floorplan is
-kept, because its slack was the one checked.
+Of the 25.3 CPU minutes, detailed routing took 16.7 (pin access 3.7 and the
+routing passes 12.5, of which the first, which left 1,005 violations, took
+4.0) and global routing with its own pin access 4.2.
 
-On the worst control path the clock reaches the register 1.77 ns after the clk
-pin, the set flip-flop (dfstp_1) adds 1.35 ns and the output buffer (buf_6)
-0.35 ns, so the control reaches its latch at 3.48 ns. The worst setup slacks at
-the other corners were 0.90 ns (ss_100C_1v60), 2.89 ns (ff_100C_1v95) and
+On the worst control path the clock reaches the register 1.74 ns after the clk
+pin, the set flip-flop (dfstp_1) adds 1.36 ns and the output buffer (buf_6)
+0.37 ns, so the control reaches its latch at 3.46 ns. The worst setup slacks at
+the other corners were 0.91 ns (ss_100C_1v60), 2.90 ns (ff_100C_1v95) and
 2.92 ns (ff_n40C_1v95). The worst hold slack came at ff −40 °C, not at the
 flow's fast corner at 100 °C (0.232 ns), which is why the bench times both
 temperature ends.

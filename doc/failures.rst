@@ -449,3 +449,19 @@ Routed logic
        route leaves it empty, and the reader looked for the summary there.
      - The reader takes the last summary from the route log and fails when
        the report file disagrees with it.
+   * - A flow run took 39 to 49 CPU minutes. Detailed routing began with
+       1,865 violations (962 of them met1 shorts) and each of its first
+       passes took 5 to 7 CPU minutes, and pin access took about 6 CPU
+       minutes in each of global and detailed routing.
+     - The global router put about half of the wire on met1 (59 of 122 mm in
+       a trial with padded cells), where the cells' pins and power rails
+       crowd it.
+     - The global router keeps 20% of met1's capacity (``flow/fastroute.tcl``)
+       and every cell is padded by one site each side: the first pass left
+       941 violations (129 met1 shorts), met1 carried 28% of the wire and
+       pin access took about 3 CPU minutes each time.
+   * - With those changes, routing stopped at 4 met3 spacing violations from
+       the fifth pass on.
+     - Two code pins on the right edge sat beside a VDD via stack, which no
+       routing pass can move.
+     - Pins go on the top and bottom edges only (``PLACE_PINS_ARGS``).
