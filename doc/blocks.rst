@@ -136,7 +136,7 @@ where no routing pass repairs the spacing. The logic synthesises to 4,009
 cells on 35,812 µm² (Yosys in the flow, before placement).
 
 The figures below come from ``signoff sim signoff/neeradix.toml flow --corner
-tt`` on commit 8c7f0e4. The smallest output drive margin is 0.14 ns/pF, at
+tt`` on commit e7382b9. The smallest output drive margin is 0.14 ns/pF, at
 ff_n40C_1v76.
 
 =================================  ============  ==============================
