@@ -325,6 +325,18 @@ Converter testbench
        identical codes and weights, but needs the project's own extracted
        netlist and a mismatch check, and still lands near 10.5 minutes. The
        run stays open in the pending list.
+   * - The converter run simulated the drawn stage's 36 fingered devices as
+       127 transistors.
+     - Magic's extraction writes every finger as a device of its own.
+     - ``make extraction`` merges each device's fingers into one device with
+       their whole width, their count as nf and their junctions added per
+       net, and fails on a finger that matches no schematic device or more
+       than one, so each device keeps one mismatch draw as in the schematic.
+       signoff simulates it through the stage's ``extracted`` key. Side by
+       side at tt, each run in its own folder, the converter deck took 18.3
+       CPU minutes against 23.2 for commit 4716431 (0.79, with calibration
+       15 cycles longer), with the same weights and the same six codes
+       (0.733 LSB). The 0.6 aimed at is not reached.
    * - The comparator bench's strobe came from the fourth delay stage through
        a NAND gate and two buffers.
      - The bench copies the clock generator's strobe path, and the copy was
@@ -465,3 +477,9 @@ Routed logic
      - Two code pins on the right edge sat beside a VDD via stack, which no
        routing pass can move.
      - Pins go on the top and bottom edges only (``PLACE_PINS_ARGS``).
+   * - With every change above and the smaller scaling logic, a flow run
+       still took 25.3 CPU minutes, against the 12 aimed at.
+     - Pin access runs in both global and detailed routing, about 4 CPU
+       minutes each time, and each of the first three routing passes takes
+       2 to 4 CPU minutes on this design.
+     - Not fixed yet.

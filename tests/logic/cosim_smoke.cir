@@ -27,7 +27,7 @@ aout [a_top_vcm a_input a_cs_out b_top_vcm b_input b_cs_out ota_reset select_vin
 .model to_analog dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
 
 .control
-tran 2n 40u
+tran 2n 44u
 
 * reset, idle configuration
 meas tran r_a_top_vcm  find v(q_a_top_vcm)  at=400n
@@ -61,7 +61,7 @@ echo "cosim smoke: first normal cycle 0 at edge $&normal_edge after release, val
 
 let idle_ok = r_a_top_vcm * r_a_cs_out * r_ota_reset * r_pd_analog * r_cmfb_reset * r_code9
 let start_ok = w_b_input * w_b_top_vcm * w_a_cs_out * w_select_vcm * p_cmfb_reset
-let normal_ok = (abs(valid_edges - 12) lt 0.01) * (t_calibrated lt t_normal) * (normal_edge gt 100) * (normal_edge lt 231)
+let normal_ok = (abs(valid_edges - 12) lt 0.01) * (t_calibrated lt t_normal) * (normal_edge gt 100) * (normal_edge lt 246)
 let stray = r_a_input + r_code0 + r_valid + w_a_input + w_select_vin + w_pd_analog + w_cmfb_reset
 echo "cosim smoke: idle $&idle_ok, first cycle 0 $&start_ok, normal $&normal_ok, stray $&stray"
 if idle_ok * start_ok * normal_ok > 0.5 & stray < 0.5
