@@ -25,7 +25,7 @@ $(PATTERN): bench/patterns/settling_pattern.sv
 	iverilog -g2012 -s $(basename $(notdir $@)) -o $@ $^
 
 # Converter at the typical corner
-typ: logic extraction
+typ: logic
 	signoff sim $(CONFIG) converter --corner tt --samples 0
 
 # Self-checking bench around the real-number model, with the reset test
@@ -34,17 +34,17 @@ model:
 	signoff sim $(CONFIG) logic --corner tt --samples 0
 
 # Converter, comparator and stage at every corner
-corners: logic extraction
+corners: logic
 	signoff sim $(CONFIG) converter --corner tt,slow,fast --samples 0
 	signoff sim $(CONFIG) comparator stage --corner tt,slow,fast --samples 0
 
 # Mismatch samples
-mc: logic extraction
+mc: logic
 	signoff sim $(CONFIG) converter --corner tt --samples 3
 	signoff sim $(CONFIG) comparator stage --corner tt --samples 30
 
 # Shortest bench of each block at the crossing corners, outside CI
-crossings: logic extraction
+crossings: logic
 	signoff sim $(CROSSINGS) switches loop comparator stage wake powerdown timing --corner $(CROSSING_CORNERS) --samples 0 -j $(SIGNOFF_CORES)
 
 # Tests of the project's own code
@@ -69,9 +69,11 @@ PEX_CORNERS ?= tt,slow,fast
 layout:
 	$(PYTHON_EXE) layout/residue_stage.py build/layout/residue_stage.gds
 
-# Extraction that the benches simulate, each device's fingers merged back into
-# one device. The stage's own configuration gives Magic's netlist, which the
-# merge checks device by device against the schematic.
+# Stage extraction with each device's fingers merged back into one device.
+# The stage's own configuration gives Magic's netlist, which the merge checks
+# device by device against the schematic. No configuration names the result
+# yet, because it moved the stage's mismatch offsets (Design failures,
+# Converter testbench).
 STAGE_SCHEMATIC := circuits/residue_stage.sp circuits/ota.sp circuits/capacitor_array.sp
 
 extraction: layout
@@ -105,7 +107,7 @@ pex: layout
 SPECTRUM_CORNERS ?= tt,slow,fast
 PLOT_PYTHON ?= /usr/bin/python3
 
-spectrum: logic extraction
+spectrum: logic layout
 	NEERADIX_RECORD=long signoff sim $(CONFIG) spectrum --corner $(SPECTRUM_CORNERS) --samples 0 -j 2 --out build/spectrum
 	python3 bench/spectrum.py report build/spectrum/spec/spectrum doc/spectrum_results.txt "make spectrum"
 
@@ -114,7 +116,7 @@ plots:
 	$(PLOT_PYTHON) doc/plots.py build/spectrum/spec/spectrum build/signoff/neeradix/spec doc
 
 # Whole sign-off
-signoff: logic extraction
+signoff: logic
 	signoff run $(CONFIG) -j $(SIGNOFF_CORES)
 
 clean:

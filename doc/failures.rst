@@ -332,11 +332,23 @@ Converter testbench
        their whole width, their count as nf and their junctions added per
        net, and fails on a finger that matches no schematic device or more
        than one, so each device keeps one mismatch draw as in the schematic.
-       signoff simulates it through the stage's ``extracted`` key. Side by
-       side at tt, each run in its own folder, the converter deck took 18.3
-       CPU minutes against 23.2 for commit 4716431 (0.79, with calibration
-       15 cycles longer), with the same weights and the same six codes
-       (0.733 LSB). The 0.6 aimed at is not reached.
+       Named as the stage's ``extracted`` netlist and run side by side at tt,
+       each run in its own folder, the converter deck took 18.3 CPU minutes
+       against 23.2 for commit 4716431 (0.79, with calibration 15 cycles
+       longer), with the same weights and the same six codes (0.733 LSB).
+       The 0.6 aimed at is not reached, and the next case keeps it out of
+       the configuration.
+   * - With the merged extraction, the stage bench's offsets over 30 samples
+       at tt rose to 21.2 mV (bank A) and 21.7 mV (bank B) at 3σ against the
+       15.5 mV rows, and the input offset to 10.9 mV. Magic's netlist, run
+       beside it, gave 15.2, 15.4 and 7.8 mV.
+     - Not settled. ngspice picks a model bin by a device's whole width
+       unless ``wnflag`` is set, so one nfet_01v8 of twelve 4 µm fingers
+       carries 4% more current at tt than the same fingers as separate
+       devices, while the bias mirror's single 4 µm devices stay in the
+       finger's bin. The schematic has the same bins as the merged netlist.
+     - None yet. The configuration names no extracted netlist, so the
+       benches simulate Magic's. CI still builds and checks the merged one.
    * - The comparator bench's strobe came from the fourth delay stage through
        a NAND gate and two buffers.
      - The bench copies the clock generator's strobe path, and the copy was
