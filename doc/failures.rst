@@ -342,11 +342,13 @@ Converter testbench
        at tt rose to 21.2 mV (bank A) and 21.7 mV (bank B) at 3σ against the
        15.5 mV rows, and the input offset to 10.9 mV. Magic's netlist, run
        beside it, gave 15.2, 15.4 and 7.8 mV.
-     - Not settled. ngspice picks a model bin by a device's whole width
-       unless ``wnflag`` is set, so one nfet_01v8 of twelve 4 µm fingers
+     - Not found. The merged devices draw the same mismatch σ as their
+       fingers together, and the settling ranged alike (25.8 to 50.2 ns
+       against 26.0 to 50.2 ns). ngspice picks a model bin by a device's whole width
+       unless ``wnflag`` is set (one nfet_01v8 of twelve 4 µm fingers
        carries 4% more current at tt than the same fingers as separate
-       devices, while the bias mirror's single 4 µm devices stay in the
-       finger's bin. The schematic has the same bins as the merged netlist.
+       devices), but the same 30 samples with ``wnflag=1`` in the options
+       gave the same offsets to every digit.
      - None yet. The configuration names no extracted netlist, so the
        benches simulate Magic's. CI still builds and checks the merged one.
    * - The comparator bench's strobe came from the fourth delay stage through
