@@ -9,7 +9,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 LOGIC := build/logic/neeradix_cosim.vvp
 PATTERN := build/logic/settling_pattern.vvp
 
-.PHONY: all logic typ corners mc crossings test synth flow signoff layout pex spectrum plots clean
+.PHONY: all logic typ corners mc crossings test synth flow signoff layout extraction pex spectrum plots clean
 
 all: logic
 
@@ -68,6 +68,18 @@ PEX_CORNERS ?= tt,slow,fast
 
 layout:
 	$(PYTHON_EXE) layout/residue_stage.py build/layout/residue_stage.gds
+
+# Stage extraction with each device's fingers merged back into one device.
+# The stage's own configuration gives Magic's netlist, which the merge checks
+# device by device against the schematic. No configuration names the result
+# yet, because it moved the stage's mismatch offsets (Design failures,
+# Converter testbench).
+STAGE_SCHEMATIC := circuits/residue_stage.sp circuits/ota.sp circuits/capacitor_array.sp
+
+extraction: layout
+	signoff extract $(STAGE) residue_stage
+	python3 layout/merge_fingers.py build/extracted/residue_stage.spice build/extracted/residue_stage_merged.spice \
+		--schematic $(STAGE_SCHEMATIC)
 
 # Settling of the extracted stage beside its schematic, worst step at each
 # corner. Both runs go ahead before the exit status is taken, so that both

@@ -418,6 +418,32 @@ Converter testbench
        identical codes and weights, but needs the project's own extracted
        netlist and a mismatch check, and still lands near 10.5 minutes. The
        run stays open in the pending list.
+   * - The converter run simulated the drawn stage's 36 fingered devices as
+       127 transistors.
+     - Magic's extraction writes every finger as a device of its own.
+     - ``make extraction`` merges each device's fingers into one device with
+       their whole width, their count as nf and their junctions added per
+       net, and fails on a finger that matches no schematic device or more
+       than one, so each device keeps one mismatch draw as in the schematic.
+       Named as the stage's ``extracted`` netlist and run side by side at tt,
+       each run in its own folder, the converter deck took 18.3 CPU minutes
+       against 23.2 for commit 4716431 (0.79, with calibration 15 cycles
+       longer), with the same weights and the same six codes (0.733 LSB).
+       The 0.6 aimed at is not reached, and the next case keeps it out of
+       the configuration.
+   * - With the merged extraction, the stage bench's offsets over 30 samples
+       at tt rose to 21.2 mV (bank A) and 21.7 mV (bank B) at 3σ against the
+       15.5 mV rows, and the input offset to 10.9 mV. Magic's netlist, run
+       beside it, gave 15.2, 15.4 and 7.8 mV.
+     - Not found. The merged devices draw the same mismatch σ as their
+       fingers together, and the settling ranged alike (25.8 to 50.2 ns
+       against 26.0 to 50.2 ns). ngspice picks a model bin by a device's whole width
+       unless ``wnflag`` is set (one nfet_01v8 of twelve 4 µm fingers
+       carries 4% more current at tt than the same fingers as separate
+       devices), but the same 30 samples with ``wnflag=1`` in the options
+       gave the same offsets to every digit.
+     - None yet. The configuration names no extracted netlist, so the
+       benches simulate Magic's. CI still builds and checks the merged one.
    * - The comparator bench's strobe came from the fourth delay stage through
        a NAND gate and two buffers.
      - The bench copies the clock generator's strobe path, and the copy was
@@ -542,3 +568,25 @@ Routed logic
        route leaves it empty, and the reader looked for the summary there.
      - The reader takes the last summary from the route log and fails when
        the report file disagrees with it.
+   * - A flow run took 39 to 49 CPU minutes. Detailed routing began with
+       1,865 violations (962 of them met1 shorts) and each of its first
+       passes took 5 to 7 CPU minutes, and pin access took about 6 CPU
+       minutes in each of global and detailed routing.
+     - The global router put about half of the wire on met1 (59 of 122 mm in
+       a trial with padded cells), where the cells' pins and power rails
+       crowd it.
+     - The global router keeps 20% of met1's capacity (``flow/fastroute.tcl``)
+       and every cell is padded by one site each side: the first pass left
+       941 violations (129 met1 shorts), met1 carried 28% of the wire and
+       pin access took about 3 CPU minutes each time.
+   * - With those changes, routing stopped at 4 met3 spacing violations from
+       the fifth pass on.
+     - Two code pins on the right edge sat beside a VDD via stack, which no
+       routing pass can move.
+     - Pins go on the top and bottom edges only (``PLACE_PINS_ARGS``).
+   * - With every change above and the smaller scaling logic, a flow run
+       still took 25.3 CPU minutes, against the 12 aimed at.
+     - Pin access runs in both global and detailed routing, about 4 CPU
+       minutes each time, and each of the first three routing passes takes
+       2 to 4 CPU minutes on this design.
+     - Not fixed yet.

@@ -28,6 +28,19 @@ export SETUP_SLACK_MARGIN = 0.4
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.55
 
+# Placement
+# One free site each side of every cell, to give the router access to the pins.
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Routing
+export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
+
+# Pins
+# Pins go on the top and bottom edges only. On the right edge two met3 pins
+# landed beside a VDD via stack, a spacing violation that no routing pass
+# could repair.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
+
 # Output ports
 # Every port gets a buffer of its own, so each control leaves on a kit buffer.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
