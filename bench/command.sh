@@ -3,6 +3,11 @@
 
 logic=$root/build/logic/neeradix_cosim.vvp
 
+# Record the bench's CPU time at exit
+# The second line of times holds the CPU time of every child the bench waited
+# for, its simulations included.
+trap 'times > "$folder/bench.cpu"' EXIT
+
 # Check inputs
 require_inputs() {
     local file

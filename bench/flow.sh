@@ -4,6 +4,11 @@ set -euo pipefail
 
 root=$(pwd)
 folder=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+
+# Record the bench's CPU time at exit
+# The second line of times holds the CPU time of every child the bench waited
+# for, its simulations included.
+trap 'times > "$folder/bench.cpu"' EXIT
 work=$folder/flow
 reports=$work/timing
 kit_lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib

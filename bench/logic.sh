@@ -4,6 +4,11 @@ set -euo pipefail
 
 root=$(pwd)
 folder=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+
+# Record the bench's CPU time at exit
+# The second line of times holds the CPU time of every child the bench waited
+# for, its simulations included.
+trap 'times > "$folder/bench.cpu"' EXIT
 sources=("$root"/rtl/*.sv "$root/model/neeradix_adc.sv")
 
 # Build both testbenches

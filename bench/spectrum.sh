@@ -6,6 +6,11 @@ bench=spectrum
 root=$(pwd)
 folder=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 
+# Record the bench's CPU time at exit
+# The second line of times holds the CPU time of every child the bench waited
+# for, its simulations included.
+trap 'times > "$folder/bench.cpu"' EXIT
+
 # Take the long records when make spectrum asks for them
 record=${NEERADIX_RECORD:-short}
 [[ $record == short || $record == long ]] || { echo "$bench: NEERADIX_RECORD must be short or long" >&2; exit 1; }
