@@ -88,7 +88,9 @@ clk pin at the first four. Every run counted no early move, no stale line and
 no overlap of the short. The longer gap moved the settling bench's worst
 settling at slow from 49.6 ns in the whole sign-off run of commit 996ac5c to
 52.3 ns (``signoff sim`` of bench ``settling``), and its hold gain is 0.99974,
-0.99922 and 0.99995 at tt, slow and fast.
+0.99922 and 0.99995 at tt, slow and fast. At ss, 85 °C, 1.71 V, where the gap
+is longest, the settling bench reads 60.1 ns (crossing corner slow_hot), where
+the same deck with the 3 µm delay3 read 56.7 ns.
 
 ``latch_close_ns`` is read at half the supply, ``control_arrival_ns`` is the
 latest control at its latch input, and ``gap_ns`` is the shortest time from the
