@@ -71,7 +71,8 @@ fast_cold), where the 3 µm delay3 gave 468 LSB.
 
 The timing bench gives these figures with the controls at the budget, from
 ``signoff sim`` of bench ``timing`` at each corner (the crossing corners
-fast_cold and slow_hot for the first and last rows):
+fast_cold and slow_hot for the first and last rows, and the slow row's share
+left from the slow_hot run's own point at −40 °C, which is the slow corner):
 
 =============================  ==============  ======  ==================  ==============  ==============
 Corner                         latch_close_ns  gap_ns  control_arrival_ns  short_width_ns  short_left_pct
@@ -227,15 +228,15 @@ top_sum lines at every corner (row ``short_clear``).
 The switches bench prints the 4 µm short's resistance between 0.85 and 0.95 V
 (``short_kohm``): 0.82 kΩ at tt and up to 3.78 kΩ at slow, a time constant
 of 0.94 ns on the two summing nodes in series. Its pulse, which the long
-delay3 also sets, lasts 4.2 ns at slow and 2.4 ns at ff, −40 °C,
-1.89 V. A small deck of the timing bench charges the summing nodes 0.1 V apart
+delay3 also sets, lasts 4.2 ns at slow and 2.4 ns at ff, −40 °C, 1.89 V. A
+small deck of the timing bench charges the summing nodes 0.1 V apart
 through bank A's top_sum switches, on the OTA's 0.43 pF and 0.02 pF of wiring
 each, lets the clock generator open them and pulse the short, and prints the
 share of the difference left once the short is off (``short_left_pct``, rows
-``short_equalised``, at most 1%): 0.20% at slow. The short's width is kept, so that the offsets that each bank adds to the
-residue (rows ``threshold_shift_a`` and ``threshold_shift_b``) do not move. The
-stage bench drives the short with its own 2.3 ns pulse, in which it settles
-fully at tt.
+``short_equalised``, at most 1%): 0.20% at slow. The short's width is kept,
+so that the offsets that each bank adds to the residue (rows
+``threshold_shift_a`` and ``threshold_shift_b``) do not move. The stage bench
+drives the short with its own 2.3 ns pulse, in which it settles fully at tt.
 
 Configurations
 --------------
