@@ -71,7 +71,8 @@ fast_cold), where the 3 µm delay3 gave 468 LSB.
 
 The timing bench gives these figures with the controls at the budget, from
 ``signoff sim`` of bench ``timing`` at each corner (the crossing corners
-fast_cold and slow_hot for the first and last rows):
+fast_cold and slow_hot for the first and last rows, and the slow row's share
+left from the slow_hot run's own point at −40 °C, which is the slow corner):
 
 =============================  ==============  ======  ==================  ==============  ==============
 Corner                         latch_close_ns  gap_ns  control_arrival_ns  short_width_ns  short_left_pct
@@ -88,7 +89,9 @@ clk pin at the first four. Every run counted no early move, no stale line and
 no overlap of the short. The longer gap moved the settling bench's worst
 settling at slow from 49.6 ns in the whole sign-off run of commit 996ac5c to
 52.3 ns (``signoff sim`` of bench ``settling``), and its hold gain is 0.99974,
-0.99922 and 0.99995 at tt, slow and fast.
+0.99922 and 0.99995 at tt, slow and fast. At ss, 85 °C, 1.71 V, where the gap
+is longest, the settling bench reads 60.1 ns (crossing corner slow_hot), where
+the same deck with the 3 µm delay3 read 56.7 ns.
 
 ``latch_close_ns`` is read at half the supply, ``control_arrival_ns`` is the
 latest control at its latch input, and ``gap_ns`` is the shortest time from the
@@ -232,15 +235,15 @@ top_sum lines at every corner (row ``short_clear``).
 The switches bench prints the 4 µm short's resistance between 0.85 and 0.95 V
 (``short_kohm``): 0.82 kΩ at tt and up to 3.78 kΩ at slow, a time constant
 of 0.94 ns on the two summing nodes in series. Its pulse, which the long
-delay3 also sets, lasts 4.2 ns at slow and 2.4 ns at ff, −40 °C,
-1.89 V. A small deck of the timing bench charges the summing nodes 0.1 V apart
+delay3 also sets, lasts 4.2 ns at slow and 2.4 ns at ff, −40 °C, 1.89 V. A
+small deck of the timing bench charges the summing nodes 0.1 V apart
 through bank A's top_sum switches, on the OTA's 0.43 pF and 0.02 pF of wiring
 each, lets the clock generator open them and pulse the short, and prints the
 share of the difference left once the short is off (``short_left_pct``, rows
-``short_equalised``, at most 1%): 0.20% at slow. The short's width is kept, so that the offsets that each bank adds to the
-residue (rows ``threshold_shift_a`` and ``threshold_shift_b``) do not move. The
-stage bench drives the short with its own 2.3 ns pulse, in which it settles
-fully at tt.
+``short_equalised``, at most 1%): 0.20% at slow. The short's width is kept,
+so that the offsets that each bank adds to the residue (rows
+``threshold_shift_a`` and ``threshold_shift_b``) do not move. The stage bench
+drives the short with its own 2.3 ns pulse, in which it settles fully at tt.
 
 Configurations
 --------------
