@@ -341,7 +341,8 @@ Converter testbench
    * - With the merged extraction, the stage bench's offsets over 30 samples
        at tt rose to 21.2 mV (bank A) and 21.7 mV (bank B) at 3σ against the
        15.5 mV rows, and the input offset to 10.9 mV. Magic's netlist, run
-       beside it, gave 15.2, 15.4 and 7.8 mV.
+       beside it, gave 15.2, 15.4 and 7.8 mV. Another draw of samples
+       (``--seed 2``) on the merged netlist gave 20.0, 19.3 and 10.4 mV.
      - Not found. The merged devices draw the same mismatch σ as their
        fingers together, and the settling ranged alike (25.8 to 50.2 ns
        against 26.0 to 50.2 ns). ngspice picks a model bin by a device's whole width
