@@ -240,10 +240,11 @@ small deck of the timing bench charges the summing nodes 0.1 V apart
 through bank A's top_sum switches, on the OTA's 0.43 pF and 0.02 pF of wiring
 each, lets the clock generator open them and pulse the short, and prints the
 share of the difference left once the short is off (``short_left_pct``, rows
-``short_equalised``, at most 1%): 0.20% at slow. The short's width is kept,
-so that the offsets that each bank adds to the residue (rows
-``threshold_shift_a`` and ``threshold_shift_b``) do not move. The stage bench
-drives the short with its own 2.3 ns pulse, in which it settles fully at tt.
+``short_equalised``, at most 1%): 0.20% at slow. Note that a short that
+equalises fully also clears the OTA offset's charge on its input gate in every
+gap, so each bank adds about 4.1 times the OTA's offset to the residue (rows
+``threshold_shift_a`` and ``threshold_shift_b``, Design failures, Sampling
+switches and residue stage).
 
 Configurations
 --------------
@@ -383,8 +384,11 @@ output drive.
 Crossings
 ---------
 
-Each block's shortest bench also runs outside CI at five crossing corners,
-which ``crossings/neeradix-crossings.toml`` adds to the sign-off corners:
+Each block's shortest bench also runs outside CI at the crossing corners,
+which ``crossings/neeradix-crossings.toml`` adds to the sign-off corners. The
+last two are the temperature ends that no sign-off corner pairs with its
+process: the ramp chain of the clock generator is fastest at fast_cold, and the
+OTA's cascodes have the least headroom at slow_hot.
 
 ==================  =======  =====  =======  ======================
 Corner              Process  vdda   Temp     Resistors, capacitors
@@ -394,39 +398,44 @@ slow_1v89           ss       1.89   −40 °C   high
 fast_1v71           ff       1.71   85 °C    low
 slow_passives_low   ss       1.71   −40 °C   low
 fast_passives_high  ff       1.89   85 °C    high
+fast_cold           ff       1.89   −40 °C   low
+slow_hot            ss       1.71   85 °C    high
 ==================  =======  =====  =======  ======================
 
 ``make crossings`` runs them with ``signoff sim`` (switches, loop, comparator,
-stage, wake, powerdown and timing, no mismatch samples). In its run on the
-design of this table, every row of those benches without mismatch samples was
-met at every crossing corner, and the worst figures were:
+stage, wake, powerdown and timing, no mismatch samples). Every row of those
+benches without mismatch samples was met at every crossing corner, and the
+worst figures were as below. The switches, comparator, stage, wake and
+powerdown figures come from ``signoff sim crossings/neeradix-crossings.toml
+switches comparator stage wake powerdown`` at the seven corners on commit
+81711c4. The loop and timing figures come from ``signoff sim`` of those two
+benches at every corner of the file, on the same OTA and clock generator
+before they were joined in that commit.
 
 =================================  ==========  ======================  =========
 Figure                             Limit       Worst                   Corner
 =================================  ==========  ======================  =========
-OTA phase margin                   ≥ 60°       82.4°                   fast_1v71
-CMFB phase margin                  ≥ 45°       83.5°                   slow_1v89
-OTA gain, swing ends               ≥ 66 dB     66.5 dB                 fast_1v71
+OTA phase margin                   ≥ 60°       80.5°                   fast_cold
+CMFB phase margin                  ≥ 45°       83.6°                   slow_1v89
+OTA gain, swing ends               ≥ 66 dB     66.5 dB                 slow_hot
 Loop switch time constant          ≤ 2 ns      0.75 ns                 slow_1v89
 vcm switch time constant           ≤ 5 ns      2.68 ns                 slow
 vrefp DAC switch                   (τ < 1 ns)  2.28 kΩ                 slow_1v89
 Power-down current, five pins      ≤ 2 µA      0.12 µA                 fast_passives_high
-Wake-up error, three CMFB starts   ≤ 1 LSB     0.026 LSB               fast_1v71
-Stage settling to 0.1%             ≤ 70 ns     52.6 ns                 fast_passives_high
-Stage hold gain                                0.99904                 fast_1v71
+Wake-up error, three CMFB starts   ≤ 1 LSB     0.036 LSB               fast_1v71
+Stage settling to 0.1%             ≤ 70 ns     60.2 ns                 slow_hot
+Stage hold gain                                0.99924                 slow_passives_low
 Early gate-line moves              0           0                       every corner
 Stale lines at the 3.9 ns budget   0           0                       every corner
-Latch closing after clk                        4.33 ns                 fast_passives_high
-Short clearance to top_sum                     0.42 ns                 fast_passives_high
+Short's share left                 ≤ 1%        0.20%                   slow, slow_passives_low
+Latch closing after clk                        4.82 ns                 fast_cold
+Short clearance to top_sum                     0.31 ns                 fast_cold
 Comparator offset, no mismatch                 0.41 µV                 slow
 =================================  ==========  ======================  =========
 
-That run drove the stage bench's gate lines from ideal ramps. The stage and
-wake-up benches now drive the clock generator's control inputs instead, from
+The stage and wake-up benches drive the clock generator's control inputs from
 plain sources that move 1 ns after each clk edge with 0.5 ns edges through
 6.8 kΩ, so that the gate lines, the summing-node short, the strobe and the CMFB
 phases have the clock generator's own edges and widths at each corner. The
 stage bench reads settling at a 1 ns output step, which moved each settling
-time by less than 0.1 ns against a 0.5 ns step at tt. At slow, with the drawn
-stage, it read 49.6 ns where the settling bench (the whole macro at a 0.2 ns
-step) read 49.7 ns.
+time by less than 0.1 ns against a 0.5 ns step at tt.

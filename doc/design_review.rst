@@ -286,3 +286,122 @@ repeated on a clean clone, which gave the cases L1 to L9.
        ss, −40 °C and 1.89 V, which keeps τ on Cs under 1 ns.
      - Bench switches (``dac_vrefp_kohm``) at every corner and at the
        crossings, under row ``switch_loop_tau``.
+
+Review of the corners, layout and model landings
+------------------------------------------------
+
+The whole sign-off run of the landed layout and model work was repeated on a
+clean clone, and single benches were run at points inside the specification's
+ranges that no signed-off corner covers (ff at −40 °C, ss at 85 °C). That gave
+the cases M1 to M12. M9 and M11 belong to the next drawn blocks and are still
+open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - At ff, −40 °C, 1.89 V the latches closed 3.33 ns after the clk pin,
+       inside the logic's 3.9 ns budget: 175 stale lines, and the whole
+       converter with its logic at the budget calibrated to 468 LSB of
+       error.
+     - Serious
+     - delay3 of the clock generator is 8 µm long instead of 3 µm, so one
+       budget holds at every point of the ranges (Blocks and their ports,
+       section Switch controls). The latches now close 4.82 ns after the clk
+       pin there, and the converter at that point calibrates to 0.667 LSB.
+     - Rows ``switch_order_fast_cold``, ``budget_latched_fast_cold`` and
+       ``short_clear_fast_cold`` on bench timing at ff, −40 °C, 1.89 V. The
+       crossing corners fast_cold and slow_hot.
+   * - M2
+     - At ss, 85 °C, 1.71 V the OTA's gain at the swing ends was 65.6 dB with
+       the drawn stage, against row ``ota_gain``'s 66 dB.
+     - Serious
+     - PMOS cascode fingers of 24 µm and the bias's triode devices set to the
+       gain's peak (Blocks and their ports, section OTA bias): 66.5 dB there.
+     - Bench loop at every crossing corner, including slow_hot.
+   * - M3
+     - Each bank added 15.2 and 15.4 mV of offset to the residue at 3σ
+       against the 15.5 mV rows, where the aim was 12 mV.
+     - Serious
+     - Not fixed. With the clock generator's gate lines (M7) the stage bench
+       reads more, because the short clears the OTA offset's charge in
+       every gap (Design failures, Sampling switches and residue stage).
+     - Rows ``threshold_shift_a`` and ``threshold_shift_b`` (30 samples),
+       listed in ``signoff/pending``.
+   * - M4
+     - A whole sign-off run took about 240 CPU minutes, which a 2-core CI
+       machine can't finish in 120 minutes.
+     - Serious
+     - A smaller logic that routes in 25 CPU minutes instead of 39, a
+       shorter timing deck, and a CPU table per bench in CI. The whole run
+       is not yet within 150 CPU minutes.
+     - The CPU table that ``.ci/run`` prints, and ``cpu_budget`` in
+       ``signoff/pending``.
+   * - M5
+     - The 4 µm summing-node short left 11 to 20% of the summing nodes'
+       difference at the end of its 1.43 ns pulse at slow (0.82 ns at ff,
+       −40 °C).
+     - Minor
+     - The 8 µm delay3 lengthens the pulse to 4.2 ns at slow and 2.4 ns at
+       ff, −40 °C, 1.89 V, which leaves 0.20% at most.
+     - Rows ``short_equalised`` and ``short_equalised_fast_cold`` on bench
+       timing (at most 1% left). Bench switches prints the short's
+       resistance.
+   * - M6
+     - hold_gain divided one held level by its input, so 0.3 mV of offset
+       read as 0.1% of gain.
+     - Minor
+     - The settling bench holds ±0.2988 V and takes the slope.
+     - Row ``hold_gain``, and the tests of ``hold_slope`` (a known gain with
+       offset, swapped polarities, no input span).
+   * - M7
+     - The stage bench's mismatch rows drove ideal gate lines with 0.4 ns
+       ramps and a 2.3 ns short.
+     - Minor
+     - The stage and wake-up benches drive the clock generator's control
+       inputs, so every gate line, the short, the strobe and the CMFB phases
+       have its edges and widths at the bench's corner.
+     - Rows ``input_offset``, ``threshold_shift_a``, ``threshold_shift_b``
+       and ``settling_mismatch`` on bench stage.
+   * - M8
+     - The timing bench read only the NAME lines, at vddd/2.
+     - Minor
+     - Both lines of every pair are read where the device each drives starts
+       to conduct, at thresholds found by a DC deck at the bench's corner.
+     - Rows ``switch_order``, ``budget_latched`` and ``short_clear`` and
+       their fast-cold rows. Tests of the threshold reading in
+       ``tests/test_timing.py`` and ``tests/test_measure.py``.
+   * - M9
+     - The model takes the switch's third-order term from DC levels and the
+       OTA gain as one constant, and types the swing.
+     - Minor
+     - Open. It goes with the next drawn blocks, whose extracted switches
+       give the term from a sine.
+     - None yet.
+   * - M10
+     - The wake bench's initial states used the extraction's flattened names,
+       so it could not run on the schematic.
+     - Minor
+     - The initial states use the schematic's names, which signoff maps to
+       the extraction's.
+     - Row ``wake_cmfb_start`` on the extraction, and the same bench with
+       ``--schematic`` (0.0017 LSB at tt).
+   * - M11
+     - The drawn stage's two sides differ in strap path, riser placement,
+       source centroids, cascode order and capacitor second moments.
+     - Minor
+     - Open. It goes with the next drawn blocks.
+     - None yet.
+   * - M12
+     - The spectrum record ran at full scale, so about 1.4% of its samples
+       clipped.
+     - Minor
+     - The records run at −0.5 dBFS, and the bench prints the recorded level.
+     - Row ``sndr`` and stretch row ``sfdr`` on bench spectrum, which prints
+       ``signal_dbfs``, and the tests of ``level_dbfs``.

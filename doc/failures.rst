@@ -234,6 +234,15 @@ Sampling switches and residue stage
        sampling bank's bottom plates are still leaving the outputs, so such
        a short needs a later start.
 
+   * - The settling bench's hold gain divided one held level by its input
+       (0.2988 V), so 0.3 mV of hold offset read as 0.1% of gain, the whole
+       width of row ``hold_gain``.
+     - A single input cannot tell offset from gain.
+     - The pattern samples and holds −0.2988 V too, and the hold gain is the
+       slope between the two held levels (``hold_gain``), with their mean
+       printed as ``hold_offset_mv``: 0.9999 and −0.075 mV at tt
+       (``signoff sim`` of bench ``settling``).
+
 Comparator and clock generator
 ------------------------------
 
@@ -523,6 +532,14 @@ Model parameter runs and spectrum testbench
        125 µV.
      - None. SNDR on the model still meets its row at fast by 2.3 dB (58.33 dB
        in the whole run), and no row of the specification reads the noise.
+
+   * - The spectrum record ran at exactly full scale, so about 1.4% of its
+       samples clipped at code 1023.
+     - The converter's offset and gain error move the sine's peaks past the
+       end codes.
+     - The records run at −0.5 dBFS (1.133 Vpp), and the bench prints the
+       recorded level as ``signal_dbfs``: −0.51 dBFS and 58.31 dB of SNDR at
+       tt (``signoff sim`` of bench ``spectrum``).
 
 Routed logic
 ------------

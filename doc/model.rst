@@ -33,7 +33,7 @@ Operation
 
 The model samples ``vinp − vinn`` at the rising clk edge that ends the
 sampling cycle, so you should change the input away from that edge. The
-logic's controls are taken 4.9 ns after each rising edge, where the clock
+logic's controls are taken 7.3 ns after each rising edge, where the clock
 generator latches them, and the comparator is strobed at the falling edge.
 The controls are decoded per bank into the configurations of the cycle table
 in Blocks and their ports, section Configurations (sample input, sample output, hold, amplify with either

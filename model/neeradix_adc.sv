@@ -20,7 +20,7 @@ module neeradix_adc #(
     localparam real SWING = 0.66;
 
     // The clock generator latches the controls at the end of the gap
-    localparam real GAP = 4.9;
+    localparam real GAP = 7.3;
 
     // Stage parameters
     real    ota_gain;
