@@ -157,7 +157,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one whole sign-off run, ``signoff run
-signoff/neeradix.toml`` by ``.ci/run`` on a clean clone of commit 996ac5c, except
+signoff/neeradix.toml`` by ``.ci/run`` on a clean clone of commit 83e3fc4, except
 where the source names ``make spectrum``. The minimum and maximum are taken
 over the tt, slow and fast corners, and the typical value is at tt. "Drawn
 stage" means that the residue stage was simulated as the extraction of its
@@ -191,44 +191,44 @@ are silent in transient.
      -
    * - Calibrated error over six DC inputs, cal_avg = 0
      -
-     - 0.73
+     - 0.67
      - 1.33
      - LSB
      - drawn stage, converter bench
    * - Calibrated error, ff, 85 °C, 1.71 V
      -
      -
-     - 0.53
+     - 0.67
      - LSB
      - drawn stage, converter bench
    * - Calibrated error with mismatch, 3 samples at tt
      -
      -
-     - 0.87
+     - 0.67
      - LSB
      - drawn stage, converter bench
    * - Model against transistors, each DC input
      -
-     - 1
+     - 0
      - 1
      - LSB
      - model and drawn stage, converter bench
    * - SNDR, −0.5 dBFS (1.133 Vpp) near Nyquist, cal_avg = 2
-     - 58.33
-     - 58.83
-     - 59.34
+     - 57.88
+     - 58.36
+     - 58.90
      - dB
      - model, spectrum bench, 4096 conversions
    * - SFDR, same record
-     - 80.45
-     - 80.45
-     - 82.24
+     - 80.33
+     - 80.33
+     - 82.09
      - dB
      - model, spectrum bench
    * - ENOB, same record
+     - 9.32
      - 9.40
-     - 9.48
-     - 9.56
+     - 9.49
      - bit
      - model, spectrum bench
    * - DNL, code density
@@ -244,15 +244,15 @@ are silent in transient.
      - LSB
      - model, ``make spectrum`` on commit 6b243e8
    * - Input-referred noise
-     - 188
-     - 255
-     - 311
+     - 187
+     - 253
+     - 309
      - µV rms
      - estimate from ``.noise``, drawn stage
    * - Active power of the analog blocks, 500 kS/s
      - 0.69
      - 0.74
-     - 1.10
+     - 0.80
      - mW
      - drawn stage, converter bench
    * - Power-down current, five pins
@@ -269,8 +269,8 @@ are silent in transient.
      - drawn stage, converter bench
    * - Residue settling to 0.1% of the step
      -
-     - 46.5
-     - 49.6
+     - 49.0
+     - 52.4
      - ns
      - drawn stage, settling bench
    * - Comparator offset, σ of 30 samples at tt
@@ -281,19 +281,19 @@ are silent in transient.
      - schematic Monte Carlo, comparator bench
    * - Input-referred offset, 3σ of 30 samples at tt
      -
-     - 7.8
+     - 10.1
      -
      - mV
      - drawn stage, stage bench
    * - OTA DC gain, outputs at 0.9 V and 0.9 ± 0.33 V
-     - 69.2
-     - 69.7
+     - 69.5
+     - 69.9
      - 71.5
      - dB
      - drawn stage, loop bench
    * - OTA and CMFB phase margin, hold and amplify
-     - 82.1
-     - 82.6
+     - 81.1
+     - 81.5
      -
      - deg
      - drawn stage, loop bench
@@ -304,13 +304,13 @@ are silent in transient.
      - µs
      - model, Icarus, by hand on commit 03d63a7
    * - Setup slack of the routed logic, 5% derate
-     - 0.425
+     - 0.437
      -
      -
      - ns
      - flow bench, ss and ff Liberty corners
    * - Hold slack of the routed logic, 5% derate
-     - 0.217
+     - 0.218
      -
      -
      - ns

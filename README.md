@@ -60,8 +60,9 @@ edges after pd is released.
 The datasheet (`doc/datasheet.rst`) gives the macro's timing and its
 electrical characteristics over the corners. Every figure below comes from one
 whole `signoff run` of `signoff/neeradix.toml` and `signoff/residue_stage.toml`
-by `.ci/run` on a clean clone of commit 996ac5c, which ended in `SIGNOFF PASS`
-for `signoff/neeradix.toml` and `SIGNOFF PASS` for
+by `.ci/run` on a clean clone of commit 83e3fc4 with an empty HOME. It ended
+in `SIGNOFF OPEN` for `signoff/neeradix.toml`, because the two bank offset
+rows are missed and stand in `signoff/pending`, and `SIGNOFF PASS` for
 `signoff/residue_stage.toml`. "Drawn stage" means that the residue stage (OTA,
 CMFB and capacitor array) was simulated as the extraction of its drawn layout,
 and the other blocks as their schematics with estimated wire loads. "Model"
@@ -70,63 +71,86 @@ drawn stage at the same corner.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Calibrated error over six DC inputs, typical corner | ≤ 3 LSB | 0.73 LSB | tt | drawn stage |
-| Calibrated error over six DC inputs, every corner | ≤ 3 LSB | 1.33 LSB | slow (tt 0.73, fast 1.00) | drawn stage |
-| Calibrated error with mismatch, 3 samples | ≤ 3 LSB | 0.87 LSB | tt, sample 2 | drawn stage |
-| Calibrated error at ff, 85 °C, 1.71 V (own row) | ≤ 3 LSB | 0.53 LSB | fast at 1.71 V | drawn stage |
-| Model against transistors, each DC input | ≤ 2 LSB | 1 LSB | tt and fast (slow 0) | model and drawn stage |
-| SNDR near Nyquist, cal_avg = 2 | ≥ 56 dB | 58.33 dB | fast (tt 58.83, slow 59.34) | model |
-| SFDR near Nyquist (stretch) | ≥ 68 dB | 80.45 dB | tt (slow 82.24, fast 80.92) | model |
+| Calibrated error over six DC inputs, typical corner | ≤ 3 LSB | 0.67 LSB | tt | drawn stage |
+| Calibrated error over six DC inputs, every corner | ≤ 3 LSB | 1.33 LSB | slow (tt 0.67, fast 0.67) | drawn stage |
+| Calibrated error with mismatch, 3 samples | ≤ 3 LSB | 0.67 LSB | tt, sample 3 | drawn stage |
+| Calibrated error at ff, 85 °C, 1.71 V (own row) | ≤ 3 LSB | 0.67 LSB | fast at 1.71 V | drawn stage |
+| Model against transistors, each DC input | ≤ 2 LSB | 1 LSB | slow and fast (tt 0) | model and drawn stage |
+| SNDR near Nyquist at −0.5 dBFS, cal_avg = 2 | ≥ 56 dB | 57.88 dB | fast (tt 58.36, slow 58.90) | model |
+| SFDR near Nyquist (stretch) | ≥ 68 dB | 80.33 dB | tt (slow 82.09, fast 81.53) | model |
 | Active power of the analog blocks | ≤ 3 mW | 0.74 mW | tt | drawn stage |
-| Wake-up to a conversion within 1 LSB | ≤ 3 µs | 2.67 µs | tt | drawn stage |
+| Wake-up to a conversion within 1 LSB | ≤ 3 µs | 2.67 µs | every corner | drawn stage |
 | Power-down current, five pins | ≤ 2 µA | 0.12 µA | fast | drawn stage |
-| Residue settling to 0.1%, whole macro | ≤ 70 ns | 49.6 ns | slow | drawn stage |
-| Residue settling to 0.1%, stage alone | ≤ 70 ns | 50.5 ns | fast | extracted |
-| Stage settling with mismatch, 30 samples (own row) | ≤ 70 ns | 50.2 ns | tt | drawn stage |
-| Hold gain with the clock generator's edges (own row) | 0.999 to 1.001 | 0.99916 | slow | drawn stage |
-| Input offset, 3σ of 30 samples (own row) | ±20 mV | 7.8 mV | tt | drawn stage |
-| Offset each bank adds to the residue, 3σ of 30 samples (own rows) | ±15.5 mV | 15.2 mV (A), 15.4 mV (B) | tt | drawn stage |
+| Residue settling to 0.1%, whole macro | ≤ 70 ns | 52.4 ns | slow | drawn stage |
+| Stage settling with mismatch, 30 samples (own row) | ≤ 70 ns | 51.1 ns | tt | drawn stage |
+| Hold gain, slope over ±0.2988 V (own row) | 0.999 to 1.001 | 0.99940 | slow | drawn stage |
+| Input offset, 3σ of 30 samples (own row) | ±20 mV | 10.1 mV | tt | drawn stage |
+| Offset each bank adds to the residue, 3σ of 30 samples (own rows) | ±15.5 mV | **19.1 mV (A), 19.0 mV (B), missed** | tt | drawn stage |
 | Comparator offset σ, 30 samples | ≤ 5 mV | 2.55 mV | tt | schematic |
-| OTA phase margin, hold and amplify | ≥ 60° | 82.1° | fast | drawn stage |
-| CMFB phase margin, hold and amplify | ≥ 45° | 83.9° | fast | drawn stage |
-| OTA gain at the swing ends, hold and amplify (own row) | ≥ 66 dB | 69.2 dB | fast | drawn stage |
-| Switch time constant, residue's loop and input (own row) | ≤ 2 ns | 0.65 ns | slow | schematic |
-| Switch time constant at vcm (own row) | ≤ 5 ns | 2.68 ns | slow | schematic |
-| Gate-line moves before the top plate opens, stale lines at the 3.9 ns budget, short overlaps (own rows) | 0 | 0 | every corner | drawn stage |
-| Wake-up with the CMFB capacitors at 0 V, vdda or across the rails (own row) | ≤ 1 LSB | 0.018 LSB | fast | drawn stage |
+| OTA phase margin, hold and amplify | ≥ 60° | 81.1° | fast | drawn stage |
+| CMFB phase margin, hold and amplify | ≥ 45° | 84.1° | fast | drawn stage |
+| OTA gain at the swing ends, hold and amplify (own row) | ≥ 66 dB | 69.5 dB | fast | drawn stage |
+| Switch time constants, loop and input, and at vcm (own rows) | ≤ 2 ns, ≤ 5 ns | see the datasheet | slow | schematic |
+| Gate-line moves before the top plate opens, stale lines at the 3.9 ns budget, short overlaps (own rows) | 0 | 0 | every corner and ff, −40 °C, 1.89 V | drawn stage |
+| Summing-node short's share left after its pulse (own rows) | ≤ 1% | 0.20% | slow | schematic |
+| Wake-up with the CMFB capacitors at 0 V, vdda or across the rails (own row) | ≤ 1 LSB | 0.022 LSB | tt | drawn stage |
 | Failures of the logic bench around the model | 0 | 0 | | model and logic, Icarus |
 | Unknown outputs after reset, Icarus | 0 | 0 | | logic, Icarus |
-| Setup slack of the routed logic, 5% derate | ≥ 0 ns | 0.425 ns | ss, −40 °C, 1.60 V Liberty | routed logic |
-| Hold slack of the routed logic, 5% derate | ≥ 0 ns | 0.217 ns | ff, −40 °C, 1.95 V Liberty | routed logic |
+| Setup slack of the routed logic, 5% derate | ≥ 0 ns | 0.437 ns | ss, −40 °C, 1.60 V Liberty | routed logic |
+| Hold slack of the routed logic, 5% derate | ≥ 0 ns | 0.218 ns | ff, −40 °C, 1.95 V Liberty | routed logic |
 | Routing violations | 0 | 0 | | routed logic |
 
-The residue stage itself passes KLayout's and Magic's design rules with no
-error, matches its schematic in LVS, and the planted missing via3 on a summing
-node is caught by LVS. The planted faults of `signoff/neeradix.toml` are
-caught: the bias switch removed (power-down current), the input select's PMOS
-left out (SNDR on the model at slow) and the forced decision's sign inverted
-in the logic (logic bench).
+The offset that each bank adds to the residue is missed since the stage bench
+drives its switches through the clock generator: the summing-node short
+clears the OTA offset's charge in every gap, so each millivolt of OTA offset
+moves a bank's offset by about 4.1 mV (Design failures, Sampling switches and
+residue stage). With the comparator's 7.9 mV at 3σ added in quadrature, the
+bank offsets stay inside the 21.6 mV of redundancy, and calibration measures
+them. The residue stage itself passes KLayout's and Magic's design rules with
+no error, matches its schematic in LVS, and the planted missing via3 on a
+summing node is caught by LVS. The planted faults of `signoff/neeradix.toml`
+are caught: the bias switch removed (power-down current), the input select's
+PMOS left out (SNDR on the model at slow) and the forced decision's sign
+inverted in the logic (logic bench).
+
+Outside CI, the whole converter with its logic at the 3.9 ns budget
+calibrated to 0.67 LSB at ff, −40 °C, 1.89 V (crossing corner fast_cold,
+where the shorter gap of the earlier clock generator gave 468 LSB).
 
 ## Simulation time
 
-| Run | CPU time |
-|---|---|
-| `signoff/neeradix.toml`, 8 cores | 235.8 CPU minutes, 35.3 minutes of wall time |
-| `signoff/residue_stage.toml`, 8 cores | 1.5 CPU minutes, 0.5 minutes of wall time |
-| Whole `.ci/run`, tests included | 237.3 CPU minutes of sign-off, 37 minutes of wall time |
-| Seven converter runs in that run | 17.4 to 20.3 CPU minutes each for the transistor deck, and 0.9 for the parameter decks |
-| One flow run (bench flow) | 39.1 CPU minutes on 2 threads |
+`.ci/run` prints the CPU minutes of every bench from the CPU records in its
+run folders, and the rest of each `signoff run` (faults, layout checks and
+signoff's own work). The table below is from the run named above, with 8
+runs at a time on 8 cores, which also lengthens each run's CPU time.
 
-A converter run (calibration, six DC conversions, power-down and three
-conversions, 61 µs of transient, then the model's parameter decks and the
-model on the same inputs) is most of it, and the flow's detailed routing is
-the next largest. Side by side on one machine, a converter run of the first
-landing took 24.1 CPU minutes at tt and 24.4 at slow, and a run of the design
-before the summing-node short 13.9 and 16.1, which is 0.58 and 0.66 of them.
-The short added 24 transistors to the clock generator and sampling switches.
-The aim was a third of the first landing's, and the benches of a whole run
-were to stay within about 120 CPU minutes. Both are still open (`cpu_budget`
-in `signoff/pending`), and the three attempts are in `doc/failures.rst`.
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| converter | 7 | 209.6 |
+| stage | 30 | 56.5 |
+| flow | 1 | 23.9 |
+| timing | 4 | 23.8 |
+| spectrum | 3 | 12.9 |
+| wake | 3 | 11.5 |
+| settling | 3 | 9.9 |
+| comparator | 30 | 7.3 |
+| powerdown | 3 | 2.8 |
+| loop | 3 | 1.0 |
+| logic | 1 | 0.2 |
+| switches | 3 | 0.1 |
+| faults, layout checks and signoff's own work | | 16.5 |
+| `signoff/neeradix.toml`, 56.5 minutes of wall time | | 375.8 |
+| `signoff/residue_stage.toml` (stage 6.8), 2.6 minutes of wall time | | 7.4 |
+| both, about 61 minutes of wall time for the whole `.ci/run` | | 383.2 |
+
+A whole run is well above the 150 CPU minutes that a 2-core CI machine can
+carry within its 120 minutes, so `cpu_budget` stands in `signoff/pending`.
+The seven converter runs are most of it. The stage bench and the model's
+parameter decks now simulate the clock generator, which made each stage
+sample about twice as long. The logic routes in about 24 CPU minutes instead
+of 39, and a converter run with the stage's fingers merged in its extraction
+took 0.79 of the landed run side by side, but that netlist moved the stage's
+mismatch offsets and is not used (Design failures, Converter testbench).
 
 ## Gain slope
 
@@ -139,7 +163,7 @@ leaving bank's top_sum charge into the next residue. Calibration measured the
 smaller radix (1.918 at ff, 85 °C, 1.71 V), and normalising the weights to full
 scale then shrank every code. The clock generator now shorts the summing nodes
 in each gap where the bank changes (`doc/blocks.rst`). With both fixes the
-calibrated radix is 1.927, and the calibrated error in the run above is
+calibrated radix is 1.927, and the calibrated error in the run of commit 996ac5c was
 0.73 LSB at tt and 0.53 LSB at ff, 85 °C, 1.71 V. What remains of the slope
 at slow (1.33 LSB) is the OTA's finite gain in the hold and in the
 normalisation, as budgeted in the design review.
