@@ -37,7 +37,7 @@ xclock_p clock clock_b vdda vdda sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 
 * the latches 3.33 ns after the clk pin, inside the logic's 3.9 ns budget.
 * delay3 is 8 um long, so that the latches close at least 4.7 ns after the clk
 * pin at every point of the ranges, and the summing-node short, which delay3
-* ends, lasts over 4 ns at slow, where it is 2.8 kohm.
+* ends, lasts over 4 ns at slow, where it is about 3.8 kohm.
 xdelay1 clock delay1 vdda vss clock_generator_delay length=1.8 drive=2
 xdelay2 delay1 delay2 vdda vss clock_generator_delay length=0.8 drive=3
 xdelay3 delay2 delay3 vdda vss clock_generator_delay length=8 drive=2
